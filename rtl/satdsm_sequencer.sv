@@ -1,0 +1,59 @@
+// Wake-up sequencer: holds the integrators in reset until the bias has settled, then flags valid output.
+module satdsm_sequencer (
+  input  logic clk,
+  input  logic pd,
+  input  logic bias_ok,
+  output logic rst_int,
+  output logic valid
+);
+
+  // Both counts run from the first rising clk edge after reset release and include the synchroniser.
+  localparam int RELEASE_EDGE = 20;
+  localparam int VALID_EDGE   = 24;
+  localparam int SYNC_STAGES  = 2;
+  localparam int COUNT_BITS   = $clog2(VALID_EDGE);
+
+  localparam logic [COUNT_BITS-1:0] RELEASE_COUNT = COUNT_BITS'(RELEASE_EDGE - SYNC_STAGES - 1);
+  localparam logic [COUNT_BITS-1:0] VALID_COUNT   = COUNT_BITS'(VALID_EDGE - SYNC_STAGES - 1);
+
+  logic                  reset_n;
+  logic                  gated_clk;
+  logic [SYNC_STAGES-2:0] sync;
+  logic                  run;     // last synchroniser stage
+  logic [COUNT_BITS-1:0] count;
+  logic                  released;
+
+  assign reset_n = bias_ok & ~pd;
+
+  // CLOCK GATE
+  // The kit cell latches its enable while clk is low, so the edge after valid rises is the last one
+  // that reaches the registers. Reset clears valid and opens the gate again.
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK (gated_clk),
+    .CLK  (clk),
+    .GATE (~valid)
+  );
+
+  // RESET SYNCHRONISER
+  // Assertion is asynchronous, release waits for two gated_clk edges.
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n) {run, sync} <= '0;
+    else          {run, sync} <= {sync, 1'b1};
+
+  // CYCLE COUNT
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n)                   count <= '0;
+    else if (run && !valid)         count <= count + 1'b1;
+
+  // OUTPUT REGISTERS
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n)                           released <= 1'b0;
+    else if (run && count == RELEASE_COUNT) released <= 1'b1;
+
+  always_ff @(posedge gated_clk or negedge reset_n)
+    if (!reset_n)                         valid <= 1'b0;
+    else if (run && count == VALID_COUNT) valid <= 1'b1;
+
+  assign rst_int = ~released;
+
+endmodule
