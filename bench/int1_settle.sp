@@ -1,13 +1,54 @@
-include test
-.include ../spice/satdsm_tgate_wrap.spice
-v1 a 0 0.5
-x1 a b en enb vdd 0 wrap
-ven en 0 1.2
-venb enb 0 0
-vdd vdd 0 1.2
-r1 b 0 1k
+satdsm first integrator settling with its clocks, bias and second-stage load
+
+.include ../spice/satdsm_int1.spice
+.include ../spice/satdsm_int2.spice
+.include int1_pattern.inc
+
+* SUPPLY AND REFERENCES
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 0.5
+vrefp vrefp_src 0 {vcm + vref/2}
+rrefp vrefp_src vrefp 5
+vrefn vrefn_src 0 {vcm - vref/2}
+rrefn vrefn_src vrefn 5
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 5
+
+* INPUT AND CONTROL
+* vinp, vinn, vd and vrst come from the pattern file.
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+rd d_src d 1k
+rrst rst_src rst 1k
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+rpd pd_src pd 1k
+
+* BLOCKS
+xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
++ cclk rsti rstib satdsm_clockgen
+xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd satdsm_int1
+xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias2 pd satdsm_int2
+xcmp vdd 0 y2p y2n cclk q qb satdsm_comparator
+
+* WIRE LOADS
+cwy1p y1p 0 30f
+cwy1n y1n 0 30f
+cwy2p y2p 0 30f
+cwy2n y2n 0 30f
+cwvcmi vcmi 0 50f
+
 .control
-op
-print v(b)
+save v(clk) v(p2) v(y1p) v(y1n) v(y2p) v(y2n)
+tran 0.05n 3250n
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata int1_settle.dat v(clk) v(p2) v(y1p) v(y1n) v(y2p) v(y2n)
 .endc
+
 .end

@@ -1,0 +1,52 @@
+satdsm whole modulator from power-down release
+
+.param vin_fs=0.3
+.param t_release=0.2u
+
+.include ../spice/satdsm.spice
+
+* SUPPLIES AND REFERENCES
+* Bench sources with the series resistance of a short board trace and pad.
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+vddd vddd_src 0 {vdd}
+rddd vddd_src vddd 0.5
+vrefp vrefp_src 0 {vcm + vref/2}
+rrefp vrefp_src vrefp 5
+vrefn vrefn_src 0 {vcm - vref/2}
+rrefn vrefn_src vrefn 5
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 5
+
+* INPUT
+vinp vinp_src 0 {vcm + vin_fs*vref/2}
+rinp vinp_src vinp 50
+vinn vinn_src 0 {vcm - vin_fs*vref/2}
+rinn vinn_src vinn 50
+
+* CLOCK AND POWER-DOWN
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
+rpd pd_src pd 1k
+
+* DUT AND PAD LOADS
+xdut vdda vddd 0 vinp vinn vrefp vrefn vcm clk pd dout valid satdsm
+cdout dout 0 50f
+cvalid valid 0 50f
+
+.control
+save v(clk) v(pd) v(dout) v(valid) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
+tran 0.25n 16u
+let q_vdda = integ(i(vdda))
+let q_vddd = integ(i(vddd))
+let q_vrefp = integ(i(vrefp))
+let q_vrefn = integ(i(vrefn))
+let q_vcm = integ(i(vcm))
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) v(xdut.y1p) v(xdut.y1n) q_vdda q_vddd q_vrefp q_vrefn q_vcm
+.endc
+
+.end
