@@ -12,6 +12,7 @@ import measure  # noqa: E402
 G_NOMINAL = 1.6e-3
 WINDOW = 20e-9
 TOLERANCE = 0.005
+OPENING = 0.3e-9
 
 
 def cycle_phase(time, p2, half, cycle):
@@ -20,7 +21,27 @@ def cycle_phase(time, p2, half, cycle):
     end = measure.first_crossing(time, p2, half, "fall", after=start)
     if end > (cycle + 1.5) * pattern.PERIOD:
         raise measure.MeasureError(f"phase 2 of cycle {cycle} never closes")
-    return start, end
+    # the final value is read just before the switches start to open, clear of their charge injection
+    return start, end - OPENING
+
+
+def least_squares(rows, values):
+    """Coefficients that fit values to the columns of rows."""
+    size = len(rows[0])
+    normal = [[sum(r[i] * r[j] for r in rows) for j in range(size)] for i in range(size)]
+    right = [sum(r[i] * v for r, v in zip(rows, values)) for i in range(size)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda k: abs(normal[k][column]))
+        if abs(normal[pivot][column]) < 1e-18:
+            raise measure.MeasureError("the resonator fit is singular")
+        normal[column], normal[pivot] = normal[pivot], normal[column]
+        right[column], right[pivot] = right[pivot], right[column]
+        for k in range(size):
+            if k != column:
+                factor = normal[k][column] / normal[column][column]
+                normal[k] = [a - factor * b for a, b in zip(normal[k], normal[column])]
+                right[k] -= factor * right[column]
+    return [right[i] / normal[i][i] for i in range(size)]
 
 
 def figures(wave, vdd, vref):
@@ -42,17 +63,18 @@ def figures(wave, vdd, vref):
         return steps[cycle][3] - steps[cycle][2]
 
     # RESONATOR
-    def group_sums(first_cycle):
-        cycles = range(first_cycle, first_cycle + pattern.G_LENGTH)
-        moved = sum(step_of(cycle) for cycle in cycles)
-        held = sum(steps[cycle][4] for cycle in cycles)
-        return moved, held
-
-    moved_up, held_up = group_sums(pattern.G_POSITIVE_FIRST)
-    moved_down, held_down = group_sums(pattern.G_NEGATIVE_FIRST)
-    if abs(held_up - held_down) < 0.1:
-        raise measure.MeasureError("y2 did not move between the two resonator groups")
-    g = -(moved_up - moved_down) / (held_up - held_down)
+    # In these cycles x equals v, so y1 moves by -g y2 alone, plus a leak through the
+    # OTA's finite gain and a fixed charge-injection offset. A least-squares fit of
+    # the three over both groups keeps the leak and offset out of g.
+    rows, moves = [], []
+    for first_cycle in (pattern.G_POSITIVE_FIRST, pattern.G_NEGATIVE_FIRST):
+        for cycle in range(first_cycle, first_cycle + pattern.G_LENGTH):
+            rows.append((steps[cycle][4], steps[cycle][2], 1.0))
+            moves.append(step_of(cycle))
+    held = [row[0] for row in rows]
+    if max(held) - min(held) < 0.2:
+        raise measure.MeasureError("y2 did not swing between the two resonator groups")
+    g = -least_squares(rows, moves)[0]
 
     # SETTLING
     results = {}
@@ -67,9 +89,9 @@ def figures(wave, vdd, vref):
             if step * ideal <= 0:
                 raise measure.MeasureError(f"cycle {cycle} stepped {step:+.3f} V against {ideal:+.3f} V")
             step_errors.append(100 * abs(step - ideal) / abs(ideal))
-            inside = [i for i, t in enumerate(time) if start <= t <= end]
-            window_time = [time[i] for i in inside]
-            window_y1 = [y1[i] for i in inside]
+            inside = [i for i, t in enumerate(time) if start < t < end]
+            window_time = [start] + [time[i] for i in inside] + [end]
+            window_y1 = [first] + [y1[i] for i in inside] + [final]
             times.append(measure.settle_time(window_time, window_y1, start, final, step, TOLERANCE))
             errors.append(100 * abs(measure.value_at(time, y1, start + WINDOW) - final) / abs(step))
         if name == "200":
@@ -78,7 +100,7 @@ def figures(wave, vdd, vref):
             results[f"settle_err_{name}_pct"] = measure.worst(errors, "max")
     results["step_error_pct"] = measure.worst(step_errors, "max")
     results["resonator_g"] = g
-    results["y2_held_v"] = held_up / pattern.G_LENGTH
+    results["y2_swing_v"] = max(held) - min(held)
     return results
 
 

@@ -1,33 +1,36 @@
 satdsm whole modulator from power-down release
 
 .param vin_fs=0.3
-.param t_release=0.2u
+.param t_ramp=50n
+.param t_release=0.3u
 
 .include ../spice/satdsm.spice
 
 * SUPPLIES AND REFERENCES
-* Bench sources with the series resistance of a short board trace and pad.
-vdda vdda_src 0 {vdd}
+* Everything starts from zero and ramps up with power-down held, so the run
+* begins from the chip's first power-up, the hardest start for the wake-up.
+* Bench sources carry the series resistance of a short board trace and pad.
+vdda vdda_src 0 pwl(0 0 {t_ramp} {vdd})
 rdda vdda_src vdda 0.5
-vddd vddd_src 0 {vdd}
+vddd vddd_src 0 pwl(0 0 {t_ramp} {vdd})
 rddd vddd_src vddd 0.5
-vrefp vrefp_src 0 {vcm + vref/2}
+vrefp vrefp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
 rrefp vrefp_src vrefp 5
-vrefn vrefn_src 0 {vcm - vref/2}
+vrefn vrefn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
 rrefn vrefn_src vrefn 5
-vcm vcm_src 0 {vcm}
+vcm vcm_src 0 pwl(0 0 {t_ramp} {vcm})
 rcm vcm_src vcm 5
 
 * INPUT
-vinp vinp_src 0 {vcm + vin_fs*vref/2}
+vinp vinp_src 0 pwl(0 0 {t_ramp} {vcm + vin_fs*vref/2})
 rinp vinp_src vinp 50
-vinn vinn_src 0 {vcm - vin_fs*vref/2}
+vinn vinn_src 0 pwl(0 0 {t_ramp} {vcm - vin_fs*vref/2})
 rinn vinn_src vinn 50
 
 * CLOCK AND POWER-DOWN
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 1n} 0)
+vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release + 1n} 0)
 rpd pd_src pd 1k
 
 * DUT AND PAD LOADS
@@ -37,7 +40,7 @@ cvalid valid 0 50f
 
 .control
 save v(clk) v(pd) v(dout) v(valid) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-tran 0.25n 16u
+tran 0.25n 16.2u uic
 let q_vdda = integ(i(vdda))
 let q_vddd = integ(i(vddd))
 let q_vrefp = integ(i(vrefp))

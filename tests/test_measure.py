@@ -170,3 +170,19 @@ class ReadData(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ResonatorFit(unittest.TestCase):
+    def test_known_coefficients_and_sign(self):
+        import int1_settle
+        rows = [(y2, y1, 1.0) for y2, y1 in [(0.5, 0.01), (0.25, 0.02), (-0.5, -0.01), (-0.25, 0.0), (0.4, -0.02)]]
+        moves = [-1.6e-3 * y2 - 1e-4 * y1 + 2e-5 for y2, y1, _ in rows]
+        g, leak, offset = int1_settle.least_squares(rows, moves)
+        self.assertAlmostEqual(-g, 1.6e-3, delta=1e-8)
+        self.assertAlmostEqual(-leak, 1e-4, delta=1e-8)
+        self.assertAlmostEqual(offset, 2e-5, delta=1e-10)
+
+    def test_singular_fails(self):
+        import int1_settle
+        with self.assertRaises(MeasureError):
+            int1_settle.least_squares([(0.5, 0.0, 1.0)] * 4, [0.0] * 4)

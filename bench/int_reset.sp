@@ -1,0 +1,75 @@
+satdsm reset and release of both integrators
+
+.param vin_fs=0.3
+.param t_release=1200n
+
+.include ../spice/satdsm_int1.spice
+.include ../spice/satdsm_int2.spice
+
+* SUPPLY AND REFERENCES
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 0.5
+vrefp vrefp_src 0 {vcm + vref/2}
+rrefp vrefp_src vrefp 5
+vrefn vrefn_src 0 {vcm - vref/2}
+rrefn vrefn_src vrefn 5
+vcm vcm_src 0 {vcm}
+rcm vcm_src vcm 5
+vinp vinp_src 0 {vcm + vin_fs*vref/2}
+rinp vinp_src vinp 50
+vinn vinn_src 0 {vcm - vin_fs*vref/2}
+rinn vinn_src vinn 50
+
+* CLOCK, POWER-DOWN AND RESET
+* Reset falls just after a rising clock edge, as the sequencer's register drives it.
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+rclk clk_src clk 50
+vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+rpd pd_src pd 1k
+vrst rst_src 0 pwl(0 {vdd} {t_release + 0.3n} {vdd} {t_release + 0.4n} 0)
+rrst rst_src rst 1k
+
+* BLOCKS
+xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
++ cclk rsti rstib satdsm_clockgen
+xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd satdsm_int1
+xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias2 pd satdsm_int2
+xcmp vdd 0 y2p y2n cclk d db satdsm_comparator
+
+* WIRE LOADS
+cwy1p y1p 0 30f
+cwy1n y1n 0 30f
+cwy2p y2p 0 30f
+cwy2n y2n 0 30f
+cwvcmi vcmi 0 50f
+cwd d 0 10f
+
+.control
+save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
+tran 0.1n 1400n
+* states at the end of reset, then at the point where valid would rise, four cycles on
+meas tran y1_held avg par('v(y1p)-v(y1n)') from=1150n to=1199n
+meas tran y2_held avg par('v(y2p)-v(y2n)') from=1150n to=1199n
+meas tran y1_peak max par('abs(v(y1p)-v(y1n))') from=1200n to=1400n
+meas tran y2_peak max par('abs(v(y2p)-v(y2n))') from=1200n to=1400n
+meas tran cm1 avg par('(v(y1p)+v(y1n))/2') from=1350n to=1400n
+meas tran cm2 avg par('(v(y2p)+v(y2n))/2') from=1350n to=1400n
+meas tran vcm_level avg v(vcm) from=1350n to=1400n
+let held_y1_mv = abs(y1_held)*1e3
+let held_y2_mv = abs(y2_held)*1e3
+let peak_y1_mv = y1_peak*1e3
+let peak_y2_mv = y2_peak*1e3
+let cm1_error_mv = abs(cm1 - vcm_level)*1e3
+let cm2_error_mv = abs(cm2 - vcm_level)*1e3
+echo "held_y1_mv = $&held_y1_mv"
+echo "held_y2_mv = $&held_y2_mv"
+echo "peak_y1_mv = $&peak_y1_mv"
+echo "peak_y2_mv = $&peak_y2_mv"
+echo "cm1_error_mv = $&cm1_error_mv"
+echo "cm2_error_mv = $&cm2_error_mv"
+.endc
+
+.end
