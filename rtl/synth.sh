@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cell_dir=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 liberty=$cell_dir/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 cell_spice=$cell_dir/spice/sg13g2_stdcell.spice
-out=$root/build/rtl
+out=${1:-$root/build/rtl}
 top=satdsm_sequencer
 
 for file in "$liberty" "$cell_spice" "$root/rtl/$top.sv"; do
