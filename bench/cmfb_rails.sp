@@ -1,0 +1,94 @@
+OTA and switched-capacitor CMFB in the reset loop, control node started at each rail
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vcmsrc vcmx 0 {vcm}
+rvcm vcmx vcm 50
+vcmisrc vcmix 0 0.22
+rvcmi vcmix vcmi 50
+ib1 vdd ibias1 20u
+ib2 vdd ibias2 20u
+
+* CLOCK PHASES
+* 20 MHz, p1 while CLK is high, 1.4 ns non-overlap, 0.2 ns edges through 200 Ohm
+vp1 p1x 0 pulse(0 {vdd} 1n 0.2n 0.2n 22.4n 50n)
+vp1b p1bx 0 pulse({vdd} 0 1n 0.2n 0.2n 22.4n 50n)
+vp2 p2x 0 pulse(0 {vdd} 26n 0.2n 0.2n 22.4n 50n)
+vp2b p2bx 0 pulse({vdd} 0 26n 0.2n 0.2n 22.4n 50n)
+vrst rstx 0 {vdd}
+vrstb rstbx 0 0
+rp1 p1x p1 200
+rp1b p1bx p1b 200
+rp2 p2x p2 200
+rp2b p2bx p2b 200
+rrst rstx rst 200
+rrstb rstbx rstb 200
+
+* RESET LOOP
+* As in the integrator: the OTA closes through level-shift capacitors that a
+* flying pair refreshes to vcm - vcmi, the sampling capacitors hang on the
+* virtual grounds and the next stage loads the outputs.
+.subckt resetloop vdd pd vcm vcmi ibias p1 p1b p2 p2b rst rstb outp outn cmfb
+xota vdd 0 vgp vgn outp outn cmfb vbcm ibias pd satdsm_ota
+xcmfb vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b rst rstb satdsm_cmfb
+
+xlsp vgn outp cap_cmim w=11.55u l=11.55u
+xlsn vgp outn cap_cmim w=11.55u l=11.55u
+cplsp outp 0 14f
+cplsn outn 0 14f
+
+xrfp fgp fop cap_cmim w=11.55u l=11.55u
+xrfn fgn fon cap_cmim w=11.55u l=11.55u
+cpfop fop 0 14f
+cpfon fon 0 14f
+xfgp1 fgp p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xfgn1 fgn p1 vcmi 0 sg13_lv_nmos w=1u l=0.13u
+xfgp2 fgp p2 vgn 0 sg13_lv_nmos w=1u l=0.13u
+xfgn2 fgn p2 vgp 0 sg13_lv_nmos w=1u l=0.13u
+xfop1n vcm p1 fop 0 sg13_lv_nmos w=1u l=0.13u
+xfop1p vcm p1b fop vdd sg13_lv_pmos w=2u l=0.13u
+xfon1n vcm p1 fon 0 sg13_lv_nmos w=1u l=0.13u
+xfon1p vcm p1b fon vdd sg13_lv_pmos w=2u l=0.13u
+xfop2n outp p2 fop 0 sg13_lv_nmos w=1u l=0.13u
+xfop2p outp p2b fop vdd sg13_lv_pmos w=2u l=0.13u
+xfon2n outn p2 fon 0 sg13_lv_nmos w=1u l=0.13u
+xfon2p outn p2b fon vdd sg13_lv_pmos w=2u l=0.13u
+
+xsgp vgp 0 cap_cmim w=25.82u l=25.82u
+xsgn vgn 0 cap_cmim w=25.82u l=25.82u
+xnsp outp 0 cap_cmim w=18.26u l=18.26u
+xnsn outn 0 cap_cmim w=18.26u l=18.26u
+
+* Bleed resistors only give the operating point a DC path; their time constant is milliseconds.
+rbgp vgp vcmi 1g
+rbgn vgn vcmi 1g
+
+cwvgp vgp 0 10f
+cwvgn vgn 0 10f
+cwop outp 0 15f
+cwon outn 0 15f
+.ends
+
+xlow vdd pd vcm vcmi ibias1 p1 p1b p2 p2b rst rstb olp oln cmlow resetloop
+xhigh vdd pd vcm vcmi ibias2 p1 p1b p2 p2b rst rstb ohp ohn cmhigh resetloop
+
+.ic v(cmlow)=0 v(cmhigh)={vdd}
+
+.save v(olp) v(oln) v(ohp) v(ohn) v(cmlow) v(cmhigh) v(vcm)
+
+.tran 0.1n 1.05u
+
+.control
+run
+meas tran cm_low find v(olp) at=997n
+meas tran cm_low_n find v(oln) at=997n
+meas tran cm_high find v(ohp) at=997n
+meas tran cm_high_n find v(ohn) at=997n
+meas tran vcm_ref find v(vcm) at=997n
+let err_low = 1000*abs((cm_low+cm_low_n)/2-vcm_ref)
+let err_high = 1000*abs((cm_high+cm_high_n)/2-vcm_ref)
+echo "cm_error_low_mv = $&err_low"
+echo "cm_error_high_mv = $&err_high"
+.endc
+.end
