@@ -44,7 +44,7 @@ cwvcmi vcmi 0 50f
 
 .control
 save v(clk) v(p2) v(y1p) v(y1n) v(y2p) v(y2n)
-tran 0.05n 3250n
+tran 0.05n 3250n 0 1n
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -59,7 +59,10 @@ def write_deck(run_dir, vin_fs):
     if not any(line.startswith(".param vin_fs=") for line in body):
         sys.exit("modulator.py: the deck sets no vin_fs")
 
-    deck = [title, f".include {header}", f".include {netlist}", f".include {cells}", *body, ".end", ""]
+    # The long run uses ngspice's default relative tolerance. At the corner header's 1e-4 it
+    # took several times the CPU limit of a CI run, and the figures are 256-cycle means.
+    deck = [title, f".include {header}", ".option reltol=1e-3", f".include {netlist}", f".include {cells}",
+            *body, ".end", ""]
     path = run_dir / "run.sp"
     path.write_text("\n".join(deck))
     return path

@@ -1,8 +1,8 @@
 satdsm whole modulator from power-down release
 
 .param vin_fs=0.3
-.param t_ramp=50n
-.param t_release=0.3u
+.param t_ramp=200n
+.param t_release=0.5u
 
 .include ../spice/satdsm.spice
 
@@ -40,7 +40,7 @@ cvalid valid 0 50f
 
 .control
 save v(clk) v(pd) v(dout) v(valid) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-tran 0.25n 16.2u uic
+tran 1n 16.4u 0 5n uic
 let q_vdda = integ(i(vdda))
 let q_vddd = integ(i(vddd))
 let q_vrefp = integ(i(vrefp))

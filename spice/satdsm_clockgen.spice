@@ -89,7 +89,8 @@ xb0b b0 b0b vdd vss satdsm_clockgen_inv wn=1.5u wp=3u
 xb1 b0b b1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
 xp2 b1 p2 vdd vss satdsm_clockgen_inv wn=3u wp=6u         ; small switches and wire
 xp2b p2 p2b vdd vss satdsm_clockgen_inv wn=1u wp=2u
-xc1 b0b c1 vdd vss satdsm_clockgen_inv wn=1.5u wp=3u
+* pi stays low in reset, so the sampling capacitors never dump onto the reset loop
+xc1 b0b r1 c1 vdd vss satdsm_clockgen_nand2 wn=3u wp=3u
 xpi c1 pi vdd vss satdsm_clockgen_inv wn=4u wp=8u         ; 4 x 10u NMOS virtual-ground switches
 xpib pi pib vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
 

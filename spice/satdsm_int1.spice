@@ -22,6 +22,10 @@ xbsp gp p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xbsn gn p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xvgp gp pi vgn vss sg13_lv_nmos w=10u l=0.13u ng=2
 xvgn gn pi vgp vss sg13_lv_nmos w=10u l=0.13u ng=2
+* In reset pi stays low and these hold the top plates, so the sampled charge never
+* reaches the reset loop.
+xrgp gp rst vcmi vss sg13_lv_nmos w=2u l=0.13u
+xrgn gn rst vcmi vss sg13_lv_nmos w=2u l=0.13u
 cwgp gp vss 8f
 cwgn gn vss 8f
 
