@@ -22,6 +22,7 @@ vclk clk 0 0
 cwok ok 0 10f
 
 .control
+set num_threads=1
 save v(vdd) v(ok) vm1#branch
 tran 10n 130u
 meas tran ifin avg vm1#branch from=125u to=130u

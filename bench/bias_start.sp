@@ -36,6 +36,7 @@ xffb qb qbb clkb 0 okb vddb 0 sg13g2_dfrbp_1
 vclkb clkb 0 0
 
 .control
+set num_threads=1
 save v(vdda) v(vddb) v(oka) v(okb) v(vcmia) vm1a#branch vm2a#branch vm1b#branch vsupa#branch
 tran 2n 16u
 let vs = v(vdda)[0]

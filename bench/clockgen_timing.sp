@@ -74,6 +74,7 @@ cwrst rsto 0 30f
 cwrstb rstob 0 30f
 
 .control
+set num_threads=1
 save v(vdd) v(clk) v(p1) v(p1d) v(cclk) v(p2) v(p2d) v(pi) v(sp) v(sn) v(d) v(p1b) v(p1db) v(p2b) v(p2db) v(pib) v(spb) v(snb) vsup#branch
 tran 10p 520n
 let vs = v(vdd)[0]

@@ -80,6 +80,7 @@ xhigh vdd pd vcm vcmi ibias2 p1 p1b p2 p2b rst rstb ohp ohn cmhigh resetloop
 .tran 0.1n 1.05u
 
 .control
+set num_threads=1
 run
 meas tran cm_low find v(olp) at=997n
 meas tran cm_low_n find v(oln) at=997n

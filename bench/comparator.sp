@@ -37,6 +37,7 @@ cdout dout 0 50f
 cwqb qb 0 5f
 
 .control
+set num_threads=1
 save v(cclk) v(q) v(qb) v(vdd)
 tran 5p 190n
 let vs = v(vdd)[0]

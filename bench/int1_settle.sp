@@ -5,13 +5,17 @@ satdsm first integrator settling with its clocks, bias and second-stage load
 .include int1_pattern.inc
 
 * SUPPLY AND REFERENCES
-vdd vdd_src 0 {vdd}
+* The supply and references ramp up from zero with power-down held and the run starts
+* from that state (uic), because the operating point of the whole first integrator with
+* its bias in power-down does not converge. Reset is released long after the bias is up.
+.param t_ramp=200n
+vdd vdd_src 0 pwl(0 0 {t_ramp} {vdd})
 rdd vdd_src vdd 0.5
-vrefp vrefp_src 0 {vcm + vref/2}
+vrefp vrefp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
 rrefp vrefp_src vrefp 5
-vrefn vrefn_src 0 {vcm - vref/2}
+vrefn vrefn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
 rrefn vrefn_src vrefn 5
-vcm vcm_src 0 {vcm}
+vcm vcm_src 0 pwl(0 0 {t_ramp} {vcm})
 rcm vcm_src vcm 5
 
 * INPUT AND CONTROL
@@ -20,9 +24,9 @@ rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 rd d_src d 1k
 rrst rst_src rst 1k
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} 300n {vdd} 301n 0)
 rpd pd_src pd 1k
 
 * BLOCKS
@@ -43,8 +47,9 @@ cwy2n y2n 0 30f
 cwvcmi vcmi 0 50f
 
 .control
+set num_threads=1
 save v(clk) v(p2) v(y1p) v(y1n) v(y2p) v(y2n)
-tran 0.05n 3250n 0 1n
+tran 0.05n 3250n 0 1n uic
 linearize
 set wr_singlescale
 set wr_vecnames

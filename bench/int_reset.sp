@@ -48,6 +48,7 @@ cwvcmi vcmi 0 50f
 cwd d 0 10f
 
 .control
+set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
 tran 0.1n 1400n
 * states at the end of reset, then at the point where valid would rise, four cycles on

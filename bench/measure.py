@@ -146,6 +146,13 @@ def mean_error_pct(bits, full_scale_input):
     return 100.0 * abs(mean - full_scale_input)
 
 
+def mean_difference_pct(bits, reference):
+    """Distance between the means of two bitstreams of equal length, in percent of full scale."""
+    if len(bits) != len(reference):
+        raise MeasureError(f"bitstreams of {len(bits)} and {len(reference)} bits")
+    return mean_error_pct(bits, sum(reference) / len(reference) if reference else 0.0)
+
+
 # POWER
 def average(time, signal, start, stop):
     """Time average of signal from start to stop by the trapezoid rule."""

@@ -1,20 +1,29 @@
 #!/usr/bin/env python3
-"""Whole-modulator bench: runs bench/modulator.sp at the sign-off corner and prints its figures."""
+"""Whole-modulator bench: runs bench/modulator.sp at the sign-off corner and prints its figures.
+
+Beside the transistor run it characterises the OTA and the resonator coefficient at the
+same corner (bench/model.py) and runs the real-number model with those values over the
+same 256 cycles from the integrators' reset release at the same DC input. delta_pct is
+the distance between the two bitstream means. The model runs noiseless here, because
+ngspice's devices are silent in a transient.
+"""
 
 import os
 import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import model as model_bench  # noqa: E402
 
 ROOT = Path.cwd()
 DECK = ROOT / "bench" / "modulator.sp"
 CYCLES = 256
-DATA_NAMES = ["time", "v(clk)", "v(pd)", "v(dout)", "v(valid)", "v(xdut.y1p)", "v(xdut.y1n)",
+DATA_NAMES = ["time", "v(clk)", "v(pd)", "v(dout)", "v(valid)", "v(xdut.rst_int)", "v(xdut.y1p)", "v(xdut.y1n)",
               "q_vdda", "q_vddd", "q_vrefp", "q_vrefn", "q_vcm"]
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
 
@@ -76,12 +85,9 @@ def simulate(run_dir, deck):
     data = run_dir / "modulator.dat"
     if data.exists():
         data.unlink()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
                                 stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (run_dir / "ngspice.log").read_text(errors="replace")
     if result.returncode != 0:
         sys.exit(f"modulator.py: ngspice exited with {result.returncode}, see {run_dir / 'ngspice.log'}")
@@ -90,7 +96,7 @@ def simulate(run_dir, deck):
             sys.exit(f"modulator.py: ngspice log holds '{marker}', see {run_dir / 'ngspice.log'}")
     if not data.is_file():
         sys.exit("modulator.py: ngspice wrote no data")
-    return data, cpu
+    return data
 
 
 def figures(data, vdd, vcm, vref, vin_fs):
@@ -115,7 +121,12 @@ def figures(data, vdd, vcm, vref, vin_fs):
                (vcm - vref / 2, wave["q_vrefn"]), (vcm, wave["q_vcm"])]
     power = measure.delivered_power(time, sources, valid, edges[CYCLES - 1])
 
-    return {
+    # bits from the integrators' reset release, for the model comparison
+    reset_release = measure.first_crossing(time, wave["v(xdut.rst_int)"], half, "fall", after=release)
+    released_bits = measure.sample_bits(time, wave["v(clk)"], wave["v(dout)"], half, "fall",
+                                        reset_release, CYCLES)
+
+    return released_bits, {
         "valid_us": (valid - release) * 1e6,
         "cm_error_mv": abs(cm_error) * 1e3,
         "mean_error_pct": mean_error,
@@ -135,15 +146,50 @@ def main():
         sys.exit(f"modulator.py: missing {sequencer}; run rtl/synth.sh first")
 
     deck = write_deck(run_dir, vin_fs)
-    data, cpu = simulate(run_dir, deck)
+
+    # The corner's model values are simulated beside the long run, in a folder of their own.
+    model_dir = run_dir / "model"
+    model_dir.mkdir(parents=True, exist_ok=True)
+    characterised = {}
+
+    def characterise():
+        try:
+            characterised["figures"], characterised["parameters"] = model_bench.characterise(
+                model_dir, Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
+                vdd, vref, float(environment("SIGNOFF_TEMP")) + 273.15)
+        except Exception as error:  # reported below, never taken as a pass
+            characterised["error"] = error
+
+    worker = threading.Thread(target=characterise)
+    worker.start()
+    data = simulate(run_dir, deck)
+    worker.join()
+    if "error" in characterised:
+        sys.exit(f"modulator.py: model characterisation failed: {characterised['error']}")
+
     try:
-        results = figures(data, vdd, vcm, vref, vin_fs)
+        released_bits, results = figures(data, vdd, vcm, vref, vin_fs)
     except measure.MeasureError as error:
         sys.exit(f"modulator.py: {error}")
 
+    parameters = dict(characterised["parameters"], noise_rms=0.0)
+    try:
+        model_bits = model_bench.agreement.bitstream(vin_fs, CYCLES, work=run_dir / "agreement", **parameters)
+        delta = measure.mean_difference_pct(released_bits, model_bits)
+    except (model_bench.agreement.ModelError, measure.MeasureError) as error:
+        sys.exit(f"modulator.py: model comparison failed: {error}")
+
+    print("note: delta_pct compares the transistor bitstream with the real-number model over the "
+          f"{CYCLES} cycles from the integrators' reset release, the model noiseless with this "
+          "corner's OTA gain, settling and resonator coefficient")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
-    print(f"cpu_s = {cpu:.0f}")
+    print(f"release_mean = {sum(released_bits) / CYCLES:.4g}")
+    print(f"model_mean = {sum(model_bits) / CYCLES:.4g}")
+    print(f"delta_pct = {delta:.4g}")
+    print(f"model_g = {parameters['resonator']:.4g}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.0f}")
 
 
 if __name__ == "__main__":

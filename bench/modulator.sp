@@ -9,11 +9,11 @@ satdsm whole modulator from power-down release
 * SUPPLIES AND REFERENCES
 * Everything starts from zero and ramps up with power-down held, so the run
 * begins from the chip's first power-up, the hardest start for the wake-up.
-* Bench sources carry the series resistance of a short board trace and pad.
-vdda vdda_src 0 pwl(0 0 {t_ramp} {vdd})
-rdda vdda_src vdda 0.5
-vddd vddd_src 0 pwl(0 0 {t_ramp} {vdd})
-rddd vddd_src vddd 0.5
+* The supplies are stiff, as from board decoupling at the pins: with 0.5 Ohm in series
+* the whole-circuit run stopped with "timestep too small" at vdda (see the design notes).
+* References, input and clock carry the series resistance of a short trace and pad.
+vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
+vddd vddd 0 pwl(0 0 {t_ramp} {vdd})
 vrefp vrefp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
 rrefp vrefp_src vrefp 5
 vrefn vrefn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
@@ -39,7 +39,8 @@ cdout dout 0 50f
 cvalid valid 0 50f
 
 .control
-save v(clk) v(pd) v(dout) v(valid) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
+set num_threads=1
+save v(clk) v(pd) v(dout) v(valid) v(xdut.rst_int) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
 tran 1n 16.4u 0 5n uic
 let q_vdda = integ(i(vdda))
 let q_vddd = integ(i(vddd))
@@ -49,7 +50,7 @@ let q_vcm = integ(i(vcm))
 linearize
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) v(xdut.y1p) v(xdut.y1n) q_vdda q_vddd q_vrefp q_vrefn q_vcm
+wrdata modulator.dat v(clk) v(pd) v(dout) v(valid) v(xdut.rst_int) v(xdut.y1p) v(xdut.y1n) q_vdda q_vddd q_vrefp q_vrefn q_vcm
 .endc
 
 .end

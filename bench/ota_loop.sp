@@ -50,6 +50,7 @@ x2 vdd pd vcmref ibias2 loop
 .save v(x2.outp) v(x2.outn) v(x2.fbp) v(x2.fbn) v(x2.cs) v(x2.cmfb) i(v.x2.vtp) i(v.x2.vtn) i(v.x2.vtc)
 
 .control
+set num_threads=1
 * VOLTAGE INJECTION
 ac dec 40 10 10g
 

@@ -34,6 +34,7 @@ x2 vdd pd vcmref ibias2 o2p o2n follower
 .save v(vdd) v(o1p) v(o1n) v(o2p) v(o2n)
 
 .control
+set num_threads=1
 ac dec 10 1k 100meg
 let r1 = -db((v(o1p)-v(o1n))/v(vdd))
 let r2 = -db((v(o2p)-v(o2n))/v(vdd))

@@ -29,6 +29,7 @@ cdout dout 0 50f
 cvalid valid 0 50f
 
 .control
+set num_threads=1
 save i(vdda) v(clk)
 tran 0.1n 2u
 meas tran idda avg i(vdda) from=1u to=2u

@@ -21,3 +21,52 @@ Sequencer and its testbench
 * **OpenSTA call removed.** ``sta::find_corner`` does not exist in the
   installed OpenROAD, so the slack report failed. The flow script now calls
   ``sta::worst_slack`` with ``-corner``.
+
+OTA and common-mode feedback
+----------------------------
+
+* **Common-mode loop peaking.** The first-stage common-mode diode load lost
+  its stiffness at high frequency and the common-mode loop peaked near 50 MHz
+  in ota_loop. Bypass capacitors on the diode nodes fixed it.
+* **Regenerative common-mode path.** With the common-mode control on the NMOS
+  side of the output stage, the feed-forward device carried less than the
+  output PMOS and the common-mode path through the first two stages and the
+  Miller capacitors turned regenerative. The control now sits on the PMOS
+  side.
+* **Power-down leakage.** The CMFB node keeps its charge in power-down and can
+  hold the control devices on. Switching the PMOS sources off and stacking
+  series switches on the NMOS side brought the leakage at ff_hot from a few
+  uA down to the sub-uA range.
+* **Replica bias error at the outer corners.** cmfb_rails reads 1.4 mV at tt
+  but 22.6 to 39.7 mV at ss and ff, a static error of the replica that sets
+  the control node's target. It stands as a pending row.
+
+Comparator, clock generator and bias
+------------------------------------
+
+* **Comparator memory.** The SR latch loaded its two inputs unequally with its
+  state, so a 1 mV input was overridden by the previous decision. Both sides
+  are buffered.
+* **Bias drift with supply.** In weak inversion DIBL moved the beta
+  multiplier's current by 10% from 1.0 to 1.2 V. K = 8 and devices near
+  strong inversion hold it within 6%.
+* **False BIAS_OK during start-up.** The current detector also trips while
+  vbn lags vbp early in the start-up. Its output must now hold for a timer of
+  about 0.25 us before BIAS_OK rises, and bias_ramp counts one rising edge.
+
+Integrators and whole circuit
+-----------------------------
+
+* **Sampled charge dumped onto the reset loop.** In reset, the virtual-ground
+  switches still closed in each phase 2, so Cs moved its input and DAC charge
+  into the reset loop. The second integrator railed: in int1_settle at tt, y2
+  stood near +1.19 V differential at reset release and the resonator fit read
+  g = 1.36e-3. The clock generator now holds pi low while reset is high, and
+  two small switches hold the top plates of Cs at vcmi.
+* **Whole-circuit operating point.** With all blocks at once the operating
+  point did not converge, and a 50 ns supply ramp gave "timestep too small".
+  The modulator bench and int1_settle now start from zero (uic) and ramp
+  supplies, references and inputs over 200 ns with PD high.
+* **Long-run tolerance.** At the corner header's reltol of 1e-4 the whole
+  modulator run took several times the 15-minute limit; modulator.py sets
+  ngspice's default 1e-3, because its figures are 256-cycle means.

@@ -85,6 +85,25 @@ class Bitstream(unittest.TestCase):
         shifted = measure.sample_bits(self.time, self.clock, self.data, 0.6, "fall", 50e-9, 3)
         self.assertNotEqual(first, shifted)
 
+    def test_mean_difference_known_answer(self):
+        bits = [1, 1, 1, -1] * 8          # mean 0.5
+        reference = [1, -1] * 16          # mean 0
+        self.assertAlmostEqual(measure.mean_difference_pct(bits, reference), 50.0)
+        self.assertAlmostEqual(measure.mean_difference_pct(reference, bits), 50.0)
+
+    def test_mean_difference_sign_and_scale(self):
+        bits = [-1, -1, -1, 1] * 8        # mean -0.5
+        reference = [1, 1, 1, -1] * 8     # mean 0.5
+        self.assertAlmostEqual(measure.mean_difference_pct(bits, reference), 100.0)
+
+    def test_mean_difference_unequal_or_bad_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.mean_difference_pct([1, -1], [1, -1, 1])
+        with self.assertRaises(MeasureError):
+            measure.mean_difference_pct([1, 0], [1, -1])
+        with self.assertRaises(MeasureError):
+            measure.mean_difference_pct([], [])
+
     def test_too_few_edges_fails(self):
         with self.assertRaises(MeasureError):
             measure.sample_bits(self.time, self.clock, self.data, 0.6, "fall", 0.0, 20)
