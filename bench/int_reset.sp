@@ -51,13 +51,19 @@ cwd d 0 10f
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
 tran 0.1n 1400n
+let y1 = v(y1p) - v(y1n)
+let y2 = v(y2p) - v(y2n)
+let y1_size = abs(y1)
+let y2_size = abs(y2)
+let cm1_wave = (v(y1p) + v(y1n))/2
+let cm2_wave = (v(y2p) + v(y2n))/2
 * states at the end of reset, then at the point where valid would rise, four cycles on
-meas tran y1_held avg par('v(y1p)-v(y1n)') from=1150n to=1199n
-meas tran y2_held avg par('v(y2p)-v(y2n)') from=1150n to=1199n
-meas tran y1_peak max par('abs(v(y1p)-v(y1n))') from=1200n to=1400n
-meas tran y2_peak max par('abs(v(y2p)-v(y2n))') from=1200n to=1400n
-meas tran cm1 avg par('(v(y1p)+v(y1n))/2') from=1350n to=1400n
-meas tran cm2 avg par('(v(y2p)+v(y2n))/2') from=1350n to=1400n
+meas tran y1_held avg y1 from=1150n to=1199n
+meas tran y2_held avg y2 from=1150n to=1199n
+meas tran y1_peak max y1_size from=1200n to=1400n
+meas tran y2_peak max y2_size from=1200n to=1400n
+meas tran cm1 avg cm1_wave from=1350n to=1400n
+meas tran cm2 avg cm2_wave from=1350n to=1400n
 meas tran vcm_level avg v(vcm) from=1350n to=1400n
 let held_y1_mv = abs(y1_held)*1e3
 let held_y2_mv = abs(y2_held)*1e3

@@ -21,7 +21,7 @@ POINTS = 2 ** 16
 BAND_BIN = POINTS // (2 * OSR)
 SKIP_BINS = 5
 TONE_BINS = (61, 103, 151)
-MAIN_BIN = 103            # the row's tone, nearest prime bin to fb/5
+MAIN_BIN = 103            # the plan's tone, nearest prime bin to fb/5, for the ideal SQNR
 AMPLITUDE = 0.5            # -6 dBFS
 SETTLE_CYCLES = 2048
 SEED = 1
@@ -30,6 +30,7 @@ GAIN1 = 0.5                # Cs1/Ci1, Cs2/Ci2
 DESIGN_G = 1.6e-3
 CS1 = 1e-12                # nominal, scaled by the corner's measured factor
 CS2 = 0.5e-12
+CI1 = 2e-12                # nominal, for Cp from the feedback factor of phase 2
 PHASE2 = 23e-9             # settling window of phase 2
 EDGE_SWING = 0.37          # output level per side for the swing gain
 CAP_FREQUENCY = 1e6
@@ -192,7 +193,8 @@ def noise_terms(unity_path, integrator_path, beta):
     held = math.sqrt(analysis.integrate(frequency, numpy.maximum(density - held_flicker, 0.0),
                                         band, NOISE_TOP))
     thermal = held * beta / math.sqrt(OSR)
-    return {"ota_thermal": thermal, "ota_flicker": flicker, "ota_white_density": math.sqrt(white)}
+    return {"ota_thermal": thermal, "ota_flicker": flicker, "ota_white_density": math.sqrt(white),
+            "ota_density_1k": math.sqrt(white + coefficient / 1e3)}
 
 
 # RESONATOR
@@ -264,6 +266,8 @@ def characterise(run_dir, header, netlist, vdd, vref, kelvin):
         "other_noise_uv": other * 1e6,
         "total_noise_uv": total * 1e6,
         "ota_white_nv_rthz": ota["ota_white_density"] * 1e9,
+        "ota_noise_1k_nv_rthz": ota["ota_density_1k"] * 1e9,
+        "cp_pf": (CI1 * cap_factor / ota["beta"] - CI1 * cap_factor - ota["cs1"]) * 1e12,
         "noise_rms": noise_rms,
     }
     parameters = dict(gain1=GAIN1, gain2=GAIN1, resonator=g, ota_gain=ota["ota_gain"],
@@ -294,10 +298,9 @@ def main():
           "simulated on the schematic at this corner")
     print("note: the noise terms are estimates from .noise, because ngspice has no periodic "
           "noise analysis")
-    # The tone bin of the row was fixed at 103 (31.4 kHz) before any result; bins 61
-    # and 151 are printed beside it so that the spread over the band is seen.
-    print(f"sndr_db = {sndr[MAIN_BIN]:.2f}")
-    print(f"sndr_worst_db = {worst_db:.2f}")
+    # The specification asks for 72 dB at -6 dBFS at any in-band frequency, so the row
+    # takes the lowest of the three tone bins.
+    print(f"sndr_db = {worst_db:.2f}")
     print(f"sndr_worst_bin = {worst_bin}")
     for tone_bin in TONE_BINS:
         print(f"sndr_{tone_bin}_db = {sndr[tone_bin]:.2f}")

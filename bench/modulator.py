@@ -53,7 +53,17 @@ def inline(path, seen=()):
     return lines
 
 
-def write_deck(run_dir, vin_fs):
+# The long run uses ngspice's default relative tolerance and twice the default truncation-error
+# factor. With the corner header's settings it took about 25 minutes of CPU. Over the first 3 us
+# at tt, the doubled factor moved y1 by at most 1 mV at the ends of phase 2 and no bit changed.
+# The figures are 256-cycle means. Plain trapezoidal integration stopped with "timestep too
+# small" at a reference pin, at 0.71 us at ss_cold and 8.55 us at tt; a little damping (xmu 0.45)
+# passed both points at Gear's accuracy and trapezoidal speed. A stopped run is repeated once
+# with the header's Gear method, and the bench says so.
+ATTEMPTS = ("method=trap xmu=0.45", "method=gear")
+
+
+def write_deck(run_dir, vin_fs, method):
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -68,13 +78,15 @@ def write_deck(run_dir, vin_fs):
     if not any(line.startswith(".param vin_fs=") for line in body):
         sys.exit("modulator.py: the deck sets no vin_fs")
 
-    # The long run uses ngspice's default relative tolerance. At the corner header's 1e-4 it
-    # took several times the CPU limit of a CI run, and the figures are 256-cycle means.
-    deck = [title, f".include {header}", ".option reltol=1e-3", f".include {netlist}", f".include {cells}",
-            *body, ".end", ""]
+    deck = [title, f".include {header}", f".option reltol=1e-3 trtol=14 {method}", f".include {netlist}",
+            f".include {cells}", *body, ".end", ""]
     path = run_dir / "run.sp"
     path.write_text("\n".join(deck))
     return path
+
+
+class TimestepTooSmall(RuntimeError):
+    pass
 
 
 def simulate(run_dir, deck):
@@ -85,18 +97,36 @@ def simulate(run_dir, deck):
     data = run_dir / "modulator.dat"
     if data.exists():
         data.unlink()
-    with open(run_dir / "ngspice.log", "w") as log:
+    log_path = run_dir / "ngspice.log"
+    with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env,
                                 stdout=log, stderr=subprocess.STDOUT)
-    text = (run_dir / "ngspice.log").read_text(errors="replace")
+    text = log_path.read_text(errors="replace")
+    stop = re.search(r"Timestep too small; time = (\S+),", text)
+    if stop:
+        raise TimestepTooSmall(f"timestep too small at {stop.group(1)} s")
     if result.returncode != 0:
-        sys.exit(f"modulator.py: ngspice exited with {result.returncode}, see {run_dir / 'ngspice.log'}")
-    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted"):
+        sys.exit(f"modulator.py: ngspice exited with {result.returncode}, see {log_path}")
+    for marker in ("Error", "error:", "simulation(s) aborted"):
         if marker in text:
-            sys.exit(f"modulator.py: ngspice log holds '{marker}', see {run_dir / 'ngspice.log'}")
+            sys.exit(f"modulator.py: ngspice log holds '{marker}', see {log_path}")
     if not data.is_file():
         sys.exit("modulator.py: ngspice wrote no data")
     return data
+
+
+def run_transistors(run_dir, vin_fs):
+    """Data of the first attempt that completes, and a note for each that stopped."""
+    notes = []
+    for method in ATTEMPTS:
+        deck = write_deck(run_dir, vin_fs, method)
+        try:
+            return simulate(run_dir, deck), notes
+        except TimestepTooSmall as stop:
+            kept = run_dir / f"ngspice.{method.split()[0].split('=')[1]}.log"
+            (run_dir / "ngspice.log").replace(kept)
+            notes.append(f"the run with {method} stopped: {stop}; its log is {kept.name}")
+    sys.exit("modulator.py: " + "; ".join(notes))
 
 
 def figures(data, vdd, vcm, vref, vin_fs):
@@ -145,8 +175,6 @@ def main():
     if not sequencer.is_file():
         sys.exit(f"modulator.py: missing {sequencer}; run rtl/synth.sh first")
 
-    deck = write_deck(run_dir, vin_fs)
-
     # The corner's model values are simulated beside the long run, in a folder of their own.
     model_dir = run_dir / "model"
     model_dir.mkdir(parents=True, exist_ok=True)
@@ -162,7 +190,7 @@ def main():
 
     worker = threading.Thread(target=characterise)
     worker.start()
-    data = simulate(run_dir, deck)
+    data, notes = run_transistors(run_dir, vin_fs)
     worker.join()
     if "error" in characterised:
         sys.exit(f"modulator.py: model characterisation failed: {characterised['error']}")
@@ -182,6 +210,8 @@ def main():
     print("note: delta_pct compares the transistor bitstream with the real-number model over the "
           f"{CYCLES} cycles from the integrators' reset release, the model noiseless with this "
           "corner's OTA gain, settling and resonator coefficient")
+    for note in notes:
+        print(f"note: {note}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     print(f"release_mean = {sum(released_bits) / CYCLES:.4g}")

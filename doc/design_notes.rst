@@ -65,8 +65,40 @@ Integrators and whole circuit
   two small switches hold the top plates of Cs at vcmi.
 * **Whole-circuit operating point.** With all blocks at once the operating
   point did not converge, and a 50 ns supply ramp gave "timestep too small".
-  The modulator bench and int1_settle now start from zero (uic) and ramp
-  supplies, references and inputs over 200 ns with PD high.
-* **Long-run tolerance.** At the corner header's reltol of 1e-4 the whole
-  modulator run took several times the 15-minute limit; modulator.py sets
-  ngspice's default 1e-3, because its figures are 256-cycle means.
+  The modulator bench, int1_settle and the model's resonator deck now start
+  from zero (uic) and ramp the supply and references over 200 ns with PD
+  high. The resonator deck's operating point had failed at ss_cold in the
+  same way.
+* **Whole-circuit run stopped at the supply node.** With 0.5 Ohm in series
+  with each supply, runs stopped with "timestep too small" and trouble at
+  vdda, at 0.1 to 12.9 us depending on corner, tolerance and method (Gear of
+  first or second order, trapezoidal, KLU, rshunt and more Newton iterations
+  all failed somewhere). A pad capacitance moved the stop but did not remove
+  it, and a stiff supply did. The modulator bench now drives VDDA and VDDD
+  straight from the sources, as board decoupling at the pins would. One
+  trapezoidal run at ss_cold still stopped at 0.71 us with trouble at vrefp,
+  so modulator.py repeats a stopped run once with the Gear method and prints
+  a note when it does.
+* **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
+  modulator run took several times the 15-minute target, and at 1e-3 with
+  Gear about 25 minutes. Trapezoidal integration with twice the default
+  truncation-error factor took about 50 s per simulated microsecond; over the
+  first 3 us at tt it moved y1 by at most 1 mV at the ends of phase 2 against
+  the default factor, with no bit changed.
+* **Reset bench measures.** ``meas ... par('...')`` inside .control found no
+  vector, so int_reset gave no figure. The differences are now vectors made
+  with ``let`` before the measures.
+
+Model bench
+-----------
+
+* **OTA thermal noise referred through the wrong gain.** The first cut
+  divided the output noise held at the end of phase 2 by Cs1/Ci1 and gave
+  19.9 uV in band at tt. What stays in the integrator when Cs1 opens is Cs1
+  times the virtual-ground noise, which is beta times the output noise, so the
+  input-referred term is beta times the output noise: 5.2 uV at tt, against
+  the plan's 2kT beta/Cm1 estimate of 6 uV.
+* **Tone bin of the row.** A version that judged bin 103 alone passed at
+  ss_hot with 72.23 dB while bin 61 gave 71.88 dB. The specification holds
+  every in-band tone to 72 dB, so ``sndr_db`` is the lowest of bins 61, 103
+  and 151.

@@ -24,23 +24,26 @@ run that covers the finding, or the part that is not built yet and stands in
      - Local resonator g = 1.6e-3 from y2 into the first integrator, NTF
        zeros at fb/sqrt(3), ideal 73.6 dB at bin 103. Built as a T-network of
        50 fF unit capacitors.
-     - ``int1_settle.resonator_g`` (project row ``resonator_g``). The model
-       bench is not built yet (pending).
+     - ``int1_settle.resonator_g`` (project row ``resonator_g``) and the
+       model bench, which prints the SNDR with circuit noise and the ideal
+       SQNR of the same loop.
    * - R1
      - At ff with cap bcs, kT/C of 0.9 pF and the plan's other terms sum to
        71.98 dB; bin 61 at tt gave 71.7 dB.
      - high
      - Tone fixed at bin 103 of 2^16 before any result, bins 61 and 151
        printed, ff budget cut, caps scaled by the corner's factor in the model.
-     - Model bench, not built yet (pending). See also R12.
+     - Model bench at every corner, printing each noise term, the three
+       tone bins and the capacitor factor. See also R12.
    * - R2
      - The 70 um2 input pair makes Cp about 0.8 pF and beta 0.53, so the first
        integrator misses 20 ns at ss with wcs capacitors.
      - high
      - GBW of at least 160 MHz at tt and 110 MHz at ss at 1.3 pF, slewing
        under 1 ns, power re-cut to 3.8 mW with the second OTA at half bias.
-     - ``int1_settle.settle_ns`` at every corner (locked row). Cp and the
-       flicker at 1 kHz are not printed yet (pending).
+     - ``int1_settle.settle_ns`` at every corner (locked row). The model
+       bench prints Cp (from the feedback factor of phase 2), the loop
+       crossover and the OTA noise density at 1 kHz.
    * - R3
      - A 0.43 V top-plate step lifts the virtual ground to about 0.55 V, where
        the NMOS virtual-ground switch is several kOhm at ss, 1.08 V, -20 C.
@@ -94,8 +97,9 @@ run that covers the finding, or the part that is not built yet and stands in
      - medium
      - The model runs the same 256 cycles from the same reset release as the
        transistors, inside the modulator bench.
-     - Unit test ``test_one_cycle_shift_shows``. The model's side of the
-       agreement row is not built yet (pending).
+     - Unit test ``test_one_cycle_shift_shows`` and ``modulator.delta_pct``
+       (locked row ``agreement``), taken from the integrators' reset
+       release.
    * - R10
      - Eight whole-circuit runs of about 300 cycles may not fit the CI time.
      - medium
@@ -109,15 +113,17 @@ run that covers the finding, or the part that is not built yet and stands in
      - medium
      - g is measured with its sign in the transistor bench and must lie
        within 10% of 1.6e-3. The model is to read the measured value.
-     - ``int1_settle.resonator_g`` (project row). Passing it to the model is
-       pending with the model.
+     - ``int1_settle.resonator_g`` (project row ``resonator_g``). The model
+       bench measures g again at its corner and runs the model with it
+       (project row ``model_g``), and so does the agreement run.
    * - R12
      - One tone bin can flatter the SNDR, and the ff budget leaves only a few
        tenths of a dB.
      - medium
-     - ``model.sndr_db`` is to be the lowest of bins 61, 103 and 151, and the
+     - ``model.sndr_db`` is the lowest of bins 61, 103 and 151, and the
        terms other than quantization and kT/C must total at most 8 uV at ff.
-     - Model bench, not built yet (pending, with this rule).
+     - ``model.sndr_db`` (locked row ``sndr``) and ``model.other_noise_uv``
+       at ff_hot (project row ``other_noise``).
    * - R13
      - BIAS_OK from the current alone can rise during a slow supply ramp
        while the supply is still too low for the OTAs.
