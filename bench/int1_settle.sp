@@ -8,15 +8,13 @@ satdsm first integrator settling with its clocks, bias and second-stage load
 * The supply and references ramp up from zero with power-down held and the run starts
 * from that state (uic), because the operating point of the whole first integrator with
 * its bias in power-down does not converge. Reset is released long after the bias is up.
+* Supply and references are stiff, as from decoupling at the pins: with 0.5 or 5 Ohm
+* in series, runs stopped with "timestep too small" at those nodes.
 .param t_ramp=200n
-vdd vdd_src 0 pwl(0 0 {t_ramp} {vdd})
-rdd vdd_src vdd 0.5
-vrefp vrefp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
-rrefp vrefp_src vrefp 5
-vrefn vrefn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
-rrefn vrefn_src vrefn 5
-vcm vcm_src 0 pwl(0 0 {t_ramp} {vcm})
-rcm vcm_src vcm 5
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
+vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
+vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
 
 * INPUT AND CONTROL
 * vinp, vinn, vd and vrst come from the pattern file.

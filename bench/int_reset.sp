@@ -7,26 +7,27 @@ satdsm reset and release of both integrators
 .include ../spice/satdsm_int2.spice
 
 * SUPPLY AND REFERENCES
-vdd vdd_src 0 {vdd}
-rdd vdd_src vdd 0.5
-vrefp vrefp_src 0 {vcm + vref/2}
-rrefp vrefp_src vrefp 5
-vrefn vrefn_src 0 {vcm - vref/2}
-rrefn vrefn_src vrefn 5
-vcm vcm_src 0 {vcm}
-rcm vcm_src vcm 5
-vinp vinp_src 0 {vcm + vin_fs*vref/2}
+* Supply, references and inputs ramp up from zero with power-down held and the run
+* starts from that state (uic), as in the other integrator benches.
+* Supply and references are stiff, as from decoupling at the pins: with 0.5 or 5 Ohm
+* in series, runs stopped with "timestep too small" at those nodes.
+.param t_ramp=200n
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
+vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
+vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
+vinp vinp_src 0 pwl(0 0 {t_ramp} {vcm + vin_fs*vref/2})
 rinp vinp_src vinp 50
-vinn vinn_src 0 {vcm - vin_fs*vref/2}
+vinn vinn_src 0 pwl(0 0 {t_ramp} {vcm - vin_fs*vref/2})
 rinn vinn_src vinn 50
 
 * CLOCK, POWER-DOWN AND RESET
 * Reset falls just after a rising clock edge, as the sequencer's register drives it.
-vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 24.8n 50n)
+vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} 300n {vdd} 301n 0)
 rpd pd_src pd 1k
-vrst rst_src 0 pwl(0 {vdd} {t_release + 0.3n} {vdd} {t_release + 0.4n} 0)
+vrst rst_src 0 pwl(0 0 {t_ramp} {vdd} {t_release + 0.3n} {vdd} {t_release + 0.4n} 0)
 rrst rst_src rst 1k
 
 * BLOCKS
@@ -50,7 +51,7 @@ cwd d 0 10f
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
-tran 0.1n 1400n
+tran 0.1n 1400n 0 1n uic
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
 let y1_size = abs(y1)

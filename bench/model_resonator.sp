@@ -10,15 +10,13 @@ satdsm resonator coefficient on the first integrator, input equal to the DAC lev
 * Supply, references and inputs ramp up from zero with power-down held and the run
 * starts from that state (uic): the operating point of the first integrator with its
 * bias in power-down does not converge at ss_cold.
+* Supply and references are stiff, as from decoupling at the pins: with 0.5 or 5 Ohm
+* in series, runs stopped with "timestep too small" at those nodes.
 .param t_ramp=200n
-vdd vdd_src 0 pwl(0 0 {t_ramp} {vdd})
-rdd vdd_src vdd 0.5
-vrefp vrefp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
-rrefp vrefp_src vrefp 5
-vrefn vrefn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
-rrefn vrefn_src vrefn 5
-vcm vcm_src 0 pwl(0 0 {t_ramp} {vcm})
-rcm vcm_src vcm 5
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
+vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
+vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
 
 * INPUT AT +FULL SCALE WITH THE DAC AT +1
 * Cs1 then takes no charge, and y1 moves by the resonator charge alone.

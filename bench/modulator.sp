@@ -9,17 +9,14 @@ satdsm whole modulator from power-down release
 * SUPPLIES AND REFERENCES
 * Everything starts from zero and ramps up with power-down held, so the run
 * begins from the chip's first power-up, the hardest start for the wake-up.
-* The supplies are stiff, as from board decoupling at the pins: with 0.5 Ohm in series
-* the whole-circuit run stopped with "timestep too small" at vdda (see the design notes).
-* References, input and clock carry the series resistance of a short trace and pad.
+* Supplies and references are stiff, as from decoupling at the pins. With 0.5 or 5 Ohm
+* in series, runs stopped with "timestep too small" at those nodes (see the design notes).
+* Input and clock carry the series resistance of a short trace and pad.
 vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vddd vddd 0 pwl(0 0 {t_ramp} {vdd})
-vrefp vrefp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
-rrefp vrefp_src vrefp 5
-vrefn vrefn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
-rrefn vrefn_src vrefn 5
-vcm vcm_src 0 pwl(0 0 {t_ramp} {vcm})
-rcm vcm_src vcm 5
+vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
+vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
+vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
 
 * INPUT
 vinp vinp_src 0 pwl(0 0 {t_ramp} {vcm + vin_fs*vref/2})

@@ -69,16 +69,32 @@ Integrators and whole circuit
   from zero (uic) and ramp the supply and references over 200 ns with PD
   high. The resonator deck's operating point had failed at ss_cold in the
   same way.
+* **VALID shorted to its own buffer.** The top level named the sequencer's
+  output net valid and the pin VALID. SPICE names are case-blind, so the
+  output buffer's input and output were one net, and the pin rose only to
+  0.13 V for a moment at tt while the sequencer alone, in a bench of its
+  own, raised it cleanly. The net is now valid_seq.
+* **First integrator rang at ss_cold.** In int1_settle at ss_cold the
+  output overshot a 200 mV step by 50% and was still 3% off at the end of
+  phase 2 (settle_ns 23.1, step errors 10 to 12%), while tt settled in 5 ns.
+  The switches in series with Ci, at the OTA output and at the virtual
+  ground, were 10 um; four times wider they give 18.4 ns and step errors
+  under 0.36% at ss_cold. Widening the virtual-ground switches of Cs alone,
+  or the Ci switch at the virtual ground alone, changed nothing.
 * **Whole-circuit run stopped at the supply node.** With 0.5 Ohm in series
   with each supply, runs stopped with "timestep too small" and trouble at
   vdda, at 0.1 to 12.9 us depending on corner, tolerance and method (Gear of
   first or second order, trapezoidal, KLU, rshunt and more Newton iterations
   all failed somewhere). A pad capacitance moved the stop but did not remove
-  it, and a stiff supply did. The modulator bench now drives VDDA and VDDD
-  straight from the sources, as board decoupling at the pins would. One
-  trapezoidal run at ss_cold still stopped at 0.71 us with trouble at vrefp,
-  so modulator.py repeats a stopped run once with the Gear method and prints
-  a note when it does.
+  it, and a stiff supply did. Runs then stopped at vrefp (5 Ohm) instead,
+  with trapezoidal and with Gear integration, and int1_settle stopped at its
+  0.5 Ohm supply at ss_cold. Replacing every cap_cmim by a plain capacitor
+  let one such run pass its stopping point, which points at the stiff
+  55 mOhm series resistor in the kit's MIM model meeting a low-impedance
+  node, but that was one run. Supplies and references of the integrator
+  benches and of the modulator bench are now driven straight from the
+  sources, as decoupling at the pins would, and modulator.py repeats a
+  stopped run once with the Gear method and prints a note when it does.
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
   Gear about 25 minutes. Trapezoidal integration with twice the default

@@ -8,7 +8,8 @@
 xbias VDDA VSS PD ibias1 ibias2 vcmi bias_ok satdsm_bias
 
 * WAKE-UP SEQUENCER
-xseq VDDD VSS CLK PD bias_ok rst_int valid satdsm_sequencer
+* SPICE names are case-blind, so the register's net must not be called valid like the pin.
+xseq VDDD VSS CLK PD bias_ok rst_int valid_seq satdsm_sequencer
 
 * CLOCK PHASES
 xclk VDDA VSS CLK PD rst_int d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
@@ -25,7 +26,7 @@ xcmp VDDA VSS y2p y2n cclk d db satdsm_comparator
 
 * OUTPUT DRIVERS
 xdout DOUT d VDDD VSS sg13g2_buf_2
-xvalid VALID valid VDDD VSS sg13g2_buf_2
+xvalid VALID valid_seq VDDD VSS sg13g2_buf_2
 
 * WIRE LOADS
 cwy1p y1p VSS 30f

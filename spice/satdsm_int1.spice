@@ -39,12 +39,15 @@ cwcgp cgp vss 6f
 cwcgn cgn vss 6f
 
 * Ci in operation
-xcgpo cgp rstb vgn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xcgno cgn rstb vgp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xcopn cop rstb outp vss sg13_lv_nmos w=10u l=0.13u ng=2
-xcopp cop rst outp vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xconn con rstb outn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xconp con rst outn vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* These switches sit inside the integrator's loop, in series with Ci. At 10 um the
+* first integrator rang for most of phase 2 at ss_cold; Ci times their resistance
+* must stay well under 1 ns.
+xcgpo cgp rstb vgn vss sg13_lv_nmos w=40u l=0.13u ng=8
+xcgno cgn rstb vgp vss sg13_lv_nmos w=40u l=0.13u ng=8
+xcopn cop rstb outp vss sg13_lv_nmos w=40u l=0.13u ng=8
+xcopp cop rst outp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xconn con rstb outn vss sg13_lv_nmos w=40u l=0.13u ng=8
+xconp con rst outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * Ci precharged to vcm - vcmi in reset
 xcgpr cgp rst vcmi vss sg13_lv_nmos w=2u l=0.13u
