@@ -91,10 +91,14 @@ Integrators and whole circuit
   0.5 Ohm supply at ss_cold. Replacing every cap_cmim by a plain capacitor
   let one such run pass its stopping point, which points at the stiff
   55 mOhm series resistor in the kit's MIM model meeting a low-impedance
-  node, but that was one run. Supplies and references of the integrator
-  benches and of the modulator bench are now driven straight from the
-  sources, as decoupling at the pins would, and modulator.py repeats a
-  stopped run once with the Gear method and prints a note when it does.
+  node, but that was one run. With supplies and references driven straight
+  from the sources, as decoupling at the pins would, the stop moved on to
+  vinp (50 Ohm) at ss_cold, in a trapezoidal and a Gear run. ngspice's
+  cshunt option, 0.1 fF from every node to ground, let three runs pass the
+  points where they had stopped (two modulator runs at ss_cold, one
+  int1_settle run). It is set for every bench in the sign-off configuration,
+  and modulator.py still repeats a stopped run once with the Gear method and
+  prints a note when it does.
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
   Gear about 25 minutes. Trapezoidal integration with twice the default

@@ -67,8 +67,9 @@ run that covers the finding, or the part that is not built yet and stands in
      - high
      - Reset keeps each OTA closed through level-shift capacitors refreshed
        to VCM - VCMI, with each Ci precharged and reconnected at release.
-     - ``int_reset`` bench, 30 seeds at ss_cold and ff_hot as the make target
-       ``reset-seeds``, recorded in the design notes.
+     - ``int_reset`` bench at every corner (project rows ``reset_cm`` and
+       ``reset_swing``). The 30-seed runs at ss_cold and ff_hot (make target
+       ``reset-seeds``) have not been run yet (pending).
    * - R6
      - No locked corner held 1.08 V with 85 C, where a constant-gm bias makes
        the output stage's Vdsat largest.
@@ -105,7 +106,9 @@ run that covers the finding, or the part that is not built yet and stands in
      - medium
      - Agreement moved into the modulator bench, the sequencer stops its
        clock after VALID, the first run timed at ss_cold.
-     - CPU time of each modulator run, recorded in the README.
+     - CPU time of each modulator run, recorded in the README. The first
+       timed whole runs took 31 and 33 minutes of CPU at tt and ss_cold, and the bench was reworked
+       before anything was built on it (see the design notes).
    * - R11
      - A resonator built with the wrong sign or a wrong ratio moves the NTF
        zeros and costs SQNR, and the model would hide it by using the
