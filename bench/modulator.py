@@ -53,9 +53,9 @@ def inline(path, seen=()):
     return lines
 
 
-# The long run uses ngspice's default relative tolerance and twice the default truncation-error
-# factor. With the corner header's settings it took about 25 minutes of CPU. Over the first 3 us
-# at tt, the doubled factor moved y1 by at most 1 mV at the ends of phase 2 and no bit changed.
+# The long run uses twice ngspice's default relative tolerance and truncation-error factor. With
+# the corner header's settings it took about 30 minutes of CPU. Over the first 3 us at tt, each
+# of the two moved y1 by at most 1 mV at the ends of phase 2, and no bit changed.
 # The figures are 256-cycle means. Plain trapezoidal integration stopped with "timestep too
 # small" at a reference pin, at 0.71 us at ss_cold and 8.55 us at tt; a little damping (xmu 0.45)
 # passed both points at Gear's accuracy and trapezoidal speed. A stopped run is repeated once
@@ -78,7 +78,7 @@ def write_deck(run_dir, vin_fs, method):
     if not any(line.startswith(".param vin_fs=") for line in body):
         sys.exit("modulator.py: the deck sets no vin_fs")
 
-    deck = [title, f".include {header}", f".option reltol=1e-3 trtol=14 {method}", f".include {netlist}",
+    deck = [title, f".include {header}", f".option reltol=2e-3 trtol=14 {method}", f".include {netlist}",
             f".include {cells}", *body, ".end", ""]
     path = run_dir / "run.sp"
     path.write_text("\n".join(deck))

@@ -1,8 +1,8 @@
 satdsm whole modulator from power-down release
 
 .param vin_fs=0.3
-.param t_ramp=200n
-.param t_release=0.3u
+.param t_ramp=100n
+.param t_release=0.2u
 
 .include ../spice/satdsm.spice
 
@@ -38,7 +38,7 @@ cvalid valid 0 50f
 .control
 set num_threads=1
 save v(clk) v(pd) v(dout) v(valid) v(xdut.rst_int) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-tran 1n 15.4u 0 5n uic
+tran 1n 14.9u 0 5n uic
 let q_vdda = integ(i(vdda))
 let q_vddd = integ(i(vddd))
 let q_vrefp = integ(i(vrefp))

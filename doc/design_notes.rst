@@ -66,7 +66,7 @@ Integrators and whole circuit
 * **Whole-circuit operating point.** With all blocks at once the operating
   point did not converge, and a 50 ns supply ramp gave "timestep too small".
   The modulator bench, int1_settle and the model's resonator deck now start
-  from zero (uic) and ramp the supply and references over 200 ns with PD
+  from zero (uic) and ramp the supply and references over 100 to 200 ns with PD
   high. The resonator deck's operating point had failed at ss_cold in the
   same way.
 * **VALID shorted to its own buffer.** The top level named the sequencer's
@@ -93,12 +93,21 @@ Integrators and whole circuit
   55 mOhm series resistor in the kit's MIM model meeting a low-impedance
   node, but that was one run. With supplies and references driven straight
   from the sources, as decoupling at the pins would, the stop moved on to
-  vinp (50 Ohm) at ss_cold, in a trapezoidal and a Gear run. ngspice's
-  cshunt option, 0.1 fF from every node to ground, let three runs pass the
-  points where they had stopped (two modulator runs at ss_cold, one
-  int1_settle run). It is set for every bench in the sign-off configuration,
-  and modulator.py still repeats a stopped run once with the Gear method and
-  prints a note when it does.
+  vinp (50 Ohm) at ss_cold, in a trapezoidal and a Gear run. The node that
+  ngspice names is the first unconverged one in netlist order, so the whole
+  solution had failed, not that node. Replacing every kit resistor by a plain
+  one changed nothing, and neither did the pivot tolerances of the solver.
+  Replacing every cap_cmim by a plain capacitor passed, twice, but so did
+  other small changes (2 fF on the Schmitt trigger's inner nodes, the two
+  bias capacitors as plain ones together but neither alone), so the stops
+  behave like a rare solver failure whose place moves with any change,
+  not like a fault of one device. ngspice's cshunt option, a capacitor
+  from every node to ground, made them rarer: with 0.1 fF one of four long
+  runs still stopped (tt at -0.7 of full scale, at 13.7 us), and 1 fF let
+  four of five short cases pass the points where they had stopped. 1 fF is
+  set for every bench in the sign-off configuration, and modulator.py
+  repeats a stopped run once with the Gear method and prints a note when it
+  does, which can double the bench's CPU time.
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
   Gear about 25 minutes. Trapezoidal integration with twice the default

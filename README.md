@@ -44,6 +44,26 @@ half bias current.
 | wake-up sequencer | rtl/satdsm_sequencer.sv |
 | real-number model | model/satdsm_model.sv |
 
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 1.2 V | analog blocks and clock generator |
+| VDDD | supply | 1.2 V | sequencer and output buffers |
+| VSS | ground | 0 V | ground and substrate |
+| VINP, VINN | input | VCM +/- 0.25 V | differential input, 1 Vpp differential full scale |
+| VREFP, VREFN | input | 0.80 V, 0.30 V | DAC references |
+| VCM | input | 0.55 V | common-mode reference |
+| CLK | input | CMOS | 20 MHz sampling clock, 50% duty |
+| PD | input | CMOS | power-down, active high |
+| DOUT | output | CMOS | bitstream, 1 for positive, stable at the falling edge of CLK |
+| VALID | output | CMOS | high once DOUT is valid after wake-up |
+
+CLK high is phase 1 and CLK low phase 2. After PD falls, the bias starts,
+BIAS_OK rises once the bias current and the supply are both high enough,
+and the sequencer releases the integrators 20 cycles later and raises VALID
+4 cycles after that.
+
 RESULTS_TABLE
 
 ## Sign-off
