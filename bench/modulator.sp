@@ -38,7 +38,7 @@ cvalid valid 0 50f
 .control
 set num_threads=1
 save v(clk) v(pd) v(dout) v(valid) v(xdut.rst_int) v(xdut.y1p) v(xdut.y1n) i(vdda) i(vddd) i(vrefp) i(vrefn) i(vcm)
-tran 1n 14.9u 0 5n uic
+tran 1n 14.9u 0 2n uic
 let q_vdda = integ(i(vdda))
 let q_vddd = integ(i(vddd))
 let q_vrefp = integ(i(vrefp))

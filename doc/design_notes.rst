@@ -110,10 +110,14 @@ Integrators and whole circuit
   does, which can double the bench's CPU time.
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
-  Gear about 25 minutes. Trapezoidal integration with twice the default
-  truncation-error factor took about 50 s per simulated microsecond; over the
-  first 3 us at tt it moved y1 by at most 1 mV at the ends of phase 2 against
-  the default factor, with no bit changed.
+  Gear 31 to 33 minutes. Trapezoidal integration with twice the default
+  relative tolerance and truncation-error factor took about 50 s per
+  simulated microsecond; over the first 3 us at tt each of the two moved y1
+  by at most 1 mV at the ends of phase 2, with no bit changed. A 5 ns
+  maximum step let the power-up ramp stop at ss_cold at 49 ns in a Gear run,
+  where 2 ns passed, and the 2 ns step also made the whole run faster
+  (ss_cold 9.3 minutes, 12 minutes of CPU with the model characterisation
+  beside it).
 * **Reset bench measures.** ``meas ... par('...')`` inside .control found no
   vector, so int_reset gave no figure. The differences are now vectors made
   with ``let`` before the measures.
