@@ -58,12 +58,14 @@ def inline(path, seen=()):
 # of the two moved y1 by at most 1 mV at the ends of phase 2, and no bit changed.
 # The figures are 256-cycle means. Plain trapezoidal integration stopped with "timestep too
 # small" at a reference pin, at 0.71 us at ss_cold and 8.55 us at tt; a little damping (xmu 0.45)
-# passed both points at Gear's accuracy and trapezoidal speed. A stopped run is repeated once
-# with the header's Gear method, and the bench says so.
-ATTEMPTS = ("method=trap xmu=0.45", "method=gear")
+# passed both points at Gear's accuracy and trapezoidal speed. Such stops still come now and
+# then at a place that moves with any change of method or step, so a stopped run is repeated
+# with the header's Gear method, then with a shorter maximum step, and the bench says so.
+ATTEMPTS = (("method=trap xmu=0.45", "2n"), ("method=gear", "2n"), ("method=gear", "1n"))
+TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+) uic$")
 
 
-def write_deck(run_dir, vin_fs, method):
+def write_deck(run_dir, vin_fs, method, max_step):
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -77,6 +79,9 @@ def write_deck(run_dir, vin_fs, method):
     body = [re.sub(r"^\.param vin_fs=\S+", f".param vin_fs={vin_fs}", line) for line in body]
     if not any(line.startswith(".param vin_fs=") for line in body):
         sys.exit("modulator.py: the deck sets no vin_fs")
+    if sum(1 for line in body if TRAN.match(line)) != 1:
+        sys.exit("modulator.py: the deck needs exactly one 'tran STEP STOP 0 MAXSTEP uic' line")
+    body = [TRAN.sub(lambda m: f"tran {m.group(1)} {m.group(2)} 0 {max_step} uic", line) for line in body]
 
     deck = [title, f".include {header}", f".option reltol=2e-3 trtol=14 {method}", f".include {netlist}",
             f".include {cells}", *body, ".end", ""]
@@ -118,14 +123,15 @@ def simulate(run_dir, deck):
 def run_transistors(run_dir, vin_fs):
     """Data of the first attempt that completes, and a note for each that stopped."""
     notes = []
-    for method in ATTEMPTS:
-        deck = write_deck(run_dir, vin_fs, method)
+    for number, (method, max_step) in enumerate(ATTEMPTS, start=1):
+        deck = write_deck(run_dir, vin_fs, method, max_step)
         try:
             return simulate(run_dir, deck), notes
         except TimestepTooSmall as stop:
-            kept = run_dir / f"ngspice.{method.split()[0].split('=')[1]}.log"
+            kept = run_dir / f"ngspice.attempt{number}.log"
             (run_dir / "ngspice.log").replace(kept)
-            notes.append(f"the run with {method} stopped: {stop}; its log is {kept.name}")
+            notes.append(f"the run with {method} and a {max_step}s maximum step stopped: {stop}; "
+                         f"its log is {kept.name}")
     sys.exit("modulator.py: " + "; ".join(notes))
 
 

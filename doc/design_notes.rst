@@ -122,9 +122,11 @@ Integrators and whole circuit
   from every node to ground, made them rarer: with 0.1 fF one of four long
   runs still stopped (tt at -0.7 of full scale, at 13.7 us), and 1 fF let
   four of five short cases pass the points where they had stopped. 1 fF is
-  set for every bench in the sign-off configuration, and modulator.py
-  repeats a stopped run once with the Gear method and prints a note when it
-  does, which can double the bench's CPU time.
+  set for every bench in the sign-off configuration. modulator.py repeats a
+  stopped run with the Gear method, then with a 1 ns maximum step, and
+  prints a note when it does, which can double or triple the bench's CPU
+  time. With the 2 ns step, one trapezoidal run of two still stopped
+  (ff_hot at 1.6 us).
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
   Gear 31 to 33 minutes. Trapezoidal integration with twice the default
