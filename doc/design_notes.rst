@@ -37,26 +37,9 @@ OTA and common-mode feedback
   hold the control devices on. Switching the PMOS sources off and stacking
   series switches on the NMOS side brought the leakage at ff_hot from a few
   uA down to the sub-uA range.
-* **Replica drain at the wrong voltage.** cmfb_rails read 1.4 mV at tt but
-  22.6 to 39.7 mV at ss and ff, int_reset read 44 mV at ss_cold, and the
-  modulator's cm_error_mv was 23.5 to 31.7 mV at ss_cold, ss_hot and ff_hot.
-  The replica's control device was a diode, so its drain sat at vdd - Vsg
-  (0.51 V at ss_cold, 0.86 V at ff_hot) while the outputs sat at 0.55 V, and
-  the output stage gains only about 6 from drain to control gate. A servo
-  with complementary input pairs now holds the replica drain at the output
-  common mode and drives vbcm: cmfb_rails reads 2.0 to 4.9 mV at every
-  corner. With an NMOS pair alone the servo starved when the outputs were
-  low after power-down, and vbcm held them there (376 mV).
-* **Slow CMFB refresh at ss_cold.** At 1.08 V and -20 C the 1u/2u CMFB
-  switches barely conduct at mid-rail, and int_reset read 50.9 mV four
-  cycles after release. Switches four times wider give 6.0 mV.
-* **Settling tied to the output common mode.** With the output common mode
-  on VCM, int1_settle at ss_cold read 21.3 ns and missed the 330 and 430 mV
-  step rows, while 37 mV low it read 15.2 ns. A wider PMOS power switch
-  changed nothing. The output switches in series with Ci pass a mid-rail
-  level, where both devices are weakest at 1.08 V and -20 C; at twice the
-  width (80 um in the first integrator) int1_settle reads 12.7 ns at
-  ss_cold with every step error under 0.11%.
+* **Replica bias error at the outer corners.** cmfb_rails reads 1.4 mV at tt
+  but 22.6 to 39.7 mV at ss and ff, a static error of the replica that sets
+  the control node's target. It stands as a pending row.
 
 Comparator, clock generator and bias
 ------------------------------------

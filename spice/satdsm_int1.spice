@@ -41,14 +41,13 @@ cwcgn cgn vss 6f
 * Ci in operation
 * These switches sit inside the integrator's loop, in series with Ci. At 10 um the
 * first integrator rang for most of phase 2 at ss_cold; Ci times their resistance
-* must stay well under 1 ns. The output pair passes a mid-rail level, where both
-* devices are weakest at 1.08 V and -20 C, so it is twice the width of the other.
+* must stay well under 1 ns.
 xcgpo cgp rstb vgn vss sg13_lv_nmos w=40u l=0.13u ng=8
 xcgno cgn rstb vgp vss sg13_lv_nmos w=40u l=0.13u ng=8
-xcopn cop rstb outp vss sg13_lv_nmos w=80u l=0.13u ng=16
-xcopp cop rst outp vdd sg13_lv_pmos w=80u l=0.13u ng=16
-xconn con rstb outn vss sg13_lv_nmos w=80u l=0.13u ng=16
-xconp con rst outn vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xcopn cop rstb outp vss sg13_lv_nmos w=40u l=0.13u ng=8
+xcopp cop rst outp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xconn con rstb outn vss sg13_lv_nmos w=40u l=0.13u ng=8
+xconp con rst outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * Ci precharged to vcm - vcmi in reset
 xcgpr cgp rst vcmi vss sg13_lv_nmos w=2u l=0.13u

@@ -43,10 +43,10 @@ cwcgn cgn vss 6f
 * for the same time constant as in the first integrator with half its Ci.
 xcgpo cgp rstb vgn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xcgno cgn rstb vgp vss sg13_lv_nmos w=20u l=0.13u ng=4
-xcopn cop rstb outp vss sg13_lv_nmos w=40u l=0.13u ng=8
-xcopp cop rst outp vdd sg13_lv_pmos w=40u l=0.13u ng=8
-xconn con rstb outn vss sg13_lv_nmos w=40u l=0.13u ng=8
-xconp con rst outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xcopn cop rstb outp vss sg13_lv_nmos w=20u l=0.13u ng=4
+xcopp cop rst outp vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xconn con rstb outn vss sg13_lv_nmos w=20u l=0.13u ng=4
+xconp con rst outn vdd sg13_lv_pmos w=20u l=0.13u ng=4
 
 * Ci precharged to vcm - vcmi in reset
 xcgpr cgp rst vcmi vss sg13_lv_nmos w=2u l=0.13u
