@@ -15,25 +15,23 @@ xcfn fbn fan cap_cmim w=5.77u l=5.77u
 cpfap fap vss 3.5f
 cpfan fan vss 3.5f
 
-* The switches pass mid-rail levels. At ss, 1.08 V and -20 C they are barely
-* on, and at 1u/2u the reset loop was still 10 to 45 mV off after 20 cycles.
-xs1ap fap p1 vcm vss sg13_lv_nmos w=4u l=0.13u             ; 4x, settles the reset refresh at ss, -20 C
-xs1aq fap p1b vcm vdd sg13_lv_pmos w=8u l=0.13u
-xs1bp fbp p1 vbcm vss sg13_lv_nmos w=4u l=0.13u
-xs1bq fbp p1b vbcm vdd sg13_lv_pmos w=8u l=0.13u
-xs2ap fap p2 outp vss sg13_lv_nmos w=4u l=0.13u
-xs2aq fap p2b outp vdd sg13_lv_pmos w=8u l=0.13u
-xs2bp fbp p2 cmfb vss sg13_lv_nmos w=4u l=0.13u
-xs2bq fbp p2b cmfb vdd sg13_lv_pmos w=8u l=0.13u
+xs1ap fap p1 vcm vss sg13_lv_nmos w=1u l=0.13u
+xs1aq fap p1b vcm vdd sg13_lv_pmos w=2u l=0.13u
+xs1bp fbp p1 vbcm vss sg13_lv_nmos w=1u l=0.13u
+xs1bq fbp p1b vbcm vdd sg13_lv_pmos w=2u l=0.13u
+xs2ap fap p2 outp vss sg13_lv_nmos w=1u l=0.13u
+xs2aq fap p2b outp vdd sg13_lv_pmos w=2u l=0.13u
+xs2bp fbp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u
+xs2bq fbp p2b cmfb vdd sg13_lv_pmos w=2u l=0.13u
 
-xs1an fan p1 vcm vss sg13_lv_nmos w=4u l=0.13u
-xs1aw fan p1b vcm vdd sg13_lv_pmos w=8u l=0.13u
-xs1bn fbn p1 vbcm vss sg13_lv_nmos w=4u l=0.13u
-xs1bw fbn p1b vbcm vdd sg13_lv_pmos w=8u l=0.13u
-xs2an fan p2 outn vss sg13_lv_nmos w=4u l=0.13u
-xs2aw fan p2b outn vdd sg13_lv_pmos w=8u l=0.13u
-xs2bn fbn p2 cmfb vss sg13_lv_nmos w=4u l=0.13u
-xs2bw fbn p2b cmfb vdd sg13_lv_pmos w=8u l=0.13u
+xs1an fan p1 vcm vss sg13_lv_nmos w=1u l=0.13u
+xs1aw fan p1b vcm vdd sg13_lv_pmos w=2u l=0.13u
+xs1bn fbn p1 vbcm vss sg13_lv_nmos w=1u l=0.13u
+xs1bw fbn p1b vbcm vdd sg13_lv_pmos w=2u l=0.13u
+xs2an fan p2 outn vss sg13_lv_nmos w=1u l=0.13u
+xs2aw fan p2b outn vdd sg13_lv_pmos w=2u l=0.13u
+xs2bn fbn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u
+xs2bw fbn p2b cmfb vdd sg13_lv_pmos w=2u l=0.13u
 
 * RESET CAPACITORS
 * In reset 200 fF more flies beside each flying capacitor, so the refresh
@@ -45,14 +43,14 @@ xcrn rbn ran cap_cmim w=11.55u l=11.55u
 cprap rap vss 14f
 cpran ran vss 14f
 
-xrap rap rst fap vss sg13_lv_nmos w=4u l=0.13u
-xraq rap rstb fap vdd sg13_lv_pmos w=8u l=0.13u
-xrbp rbp rst fbp vss sg13_lv_nmos w=4u l=0.13u
-xrbq rbp rstb fbp vdd sg13_lv_pmos w=8u l=0.13u
-xran ran rst fan vss sg13_lv_nmos w=4u l=0.13u
-xraw ran rstb fan vdd sg13_lv_pmos w=8u l=0.13u
-xrbn rbn rst fbn vss sg13_lv_nmos w=4u l=0.13u
-xrbw rbn rstb fbn vdd sg13_lv_pmos w=8u l=0.13u
+xrap rap rst fap vss sg13_lv_nmos w=1u l=0.13u
+xraq rap rstb fap vdd sg13_lv_pmos w=2u l=0.13u
+xrbp rbp rst fbp vss sg13_lv_nmos w=1u l=0.13u
+xrbq rbp rstb fbp vdd sg13_lv_pmos w=2u l=0.13u
+xran ran rst fan vss sg13_lv_nmos w=1u l=0.13u
+xraw ran rstb fan vdd sg13_lv_pmos w=2u l=0.13u
+xrbn rbn rst fbn vss sg13_lv_nmos w=1u l=0.13u
+xrbw rbn rstb fbn vdd sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOADS
 cwcmfb cmfb vss 10f

@@ -58,34 +58,9 @@ ccm2n outn vss 7f
 * The common-mode control sits on the PMOS side. With it on the NMOS side the
 * feed-forward device carries less than the output PMOS, and the common-mode
 * path through o1, o2 and the Miller capacitors turns regenerative.
-* The stage gains only about 6 from its drain to the control gate, so the
-* replica drain is servoed to the output common mode instead of being tied to
-* vbcm as a diode. The diode sat at vdd - Vsg, which moved the output common
-* mode by 20 to 40 mV over the corners.
-xrp rd c2 sc vdd sg13_lv_pmos w=13.5u l=0.2u ng=2           ; 1/10 of the output stage
-xrc rd vbcm sc vdd sg13_lv_pmos w=8u l=0.2u
-xrf rd c1 sf vss sg13_lv_nmos w=8.4u l=0.5u                 ; 1/10 plus 5% for the narrower finger, 0.55 V at tt
-
-* replica servo
-* Complementary input pairs, so that the servo keeps working with the outputs
-* near either rail. With an NMOS pair alone it died with the outputs low after
-* power-down and vbcm rose to vdd, which held the outputs low.
-* The output side senses both outputs, so only their common mode reaches vbcm.
-xsp vbcm outp st vss sg13_lv_nmos w=2u l=0.5u               ; small gate load on rd and the outputs
-xsn vbcm outn st vss sg13_lv_nmos w=2u l=0.5u
-xsr1 sm rd st vss sg13_lv_nmos w=2u l=0.5u
-xsr2 sm rd st vss sg13_lv_nmos w=2u l=0.5u
-xsm sm sm vdd vdd sg13_lv_pmos w=2u l=1u
-xso vbcm sm vdd vdd sg13_lv_pmos w=2u l=1u
-xst st ibias vss vss sg13_lv_nmos w=1u l=0.5u               ; 1/4 of the bias diode, 5 uA
-xqp vbcm outp qt vdd sg13_lv_pmos w=2u l=0.5u
-xqn vbcm outn qt vdd sg13_lv_pmos w=2u l=0.5u
-xqr1 qm rd qt vdd sg13_lv_pmos w=2u l=0.5u
-xqr2 qm rd qt vdd sg13_lv_pmos w=2u l=0.5u
-xqm qm qm vss vss sg13_lv_nmos w=1u l=1u
-xqo vbcm qm vss vss sg13_lv_nmos w=1u l=1u
-xqt qt pb vdd vdd sg13_lv_pmos w=1u l=0.5u                  ; 1/20 of the bias PMOS, 1 uA
-xcs vdd vbcm cap_cmim w=26u l=26u                           ; 1 pF, 65 deg in the servo loop, holds vbcm against the flying capacitors
+xrp vbcm c2 sc vdd sg13_lv_pmos w=13.5u l=0.2u ng=2         ; 1/10 of the output stage
+xrc vbcm vbcm sc vdd sg13_lv_pmos w=8u l=0.2u
+xrf vbcm c1 sf vss sg13_lv_nmos w=7.8u l=0.5u               ; trimmed for 0.55 V at tt
 
 * POWER-DOWN
 * The cmfb node keeps its charge in power-down and can hold the control
@@ -114,9 +89,4 @@ cwon outn vss 20f
 cwtail tail vss 10f
 cpc1 c1 vss 42f
 cpc2 c2 vss 28f
-cwrd rd vss 5f
-cwsm sm vss 3f
-cwst st vss 3f
-cwqm qm vss 3f
-cwqt qt vss 3f
 .ends
