@@ -37,9 +37,25 @@ OTA and common-mode feedback
   hold the control devices on. Switching the PMOS sources off and stacking
   series switches on the NMOS side brought the leakage at ff_hot from a few
   uA down to the sub-uA range.
-* **Replica bias error at the outer corners.** cmfb_rails reads 1.4 mV at tt
-  but 22.6 to 39.7 mV at ss and ff, a static error of the replica that sets
-  the control node's target. It stands as a pending row.
+* **Replica drain at the wrong voltage (open).** cmfb_rails reads 1.4 mV at
+  tt but 22.6 to 39.7 mV at ss and ff, int_reset 44 mV at ss_cold, and the
+  modulator's cm_error_mv 23.5 to 31.7 mV at ss_cold, ss_hot and ff_hot.
+  The replica's control device is a diode, so its drain sits at vdd - Vsg
+  (0.51 V at ss_cold, 0.86 V at ff_hot) while the outputs sit at 0.55 V,
+  and the output stage gains only about 6 from drain to control gate.
+* **Replica servo tried and not kept.** A small amplifier with
+  complementary input pairs held the replica drain at the output common
+  mode, with CMFB switches four times wider for ss_cold, and output
+  switches of the first integrator twice as wide so that it still settled at
+  ss_cold with the common mode on VCM (12.7 ns). cmfb_rails then read 2.0 to
+  4.9 mV at every corner and the modulator's cm_error_mv 0.6 to 2.8 mV at
+  ss_cold, ss_hot and ff_hot, with the function row met there. At tt,
+  though, the output common mode wandered 23 to 33 mV above VCM while the
+  modulator ran, and the function row read 2.03% of full scale against
+  2%, so the change was taken out. The servo's loop in switched operation
+  is the next thing to look at. With an NMOS input pair alone the servo had
+  starved when the outputs were low after power-down, and vbcm held them
+  there (376 mV).
 
 Comparator, clock generator and bias
 ------------------------------------
