@@ -51,7 +51,7 @@ cwd d 0 10f
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
-tran 0.1n 1400n 0 1n uic
+tran 0.1n 1400n 0 0.5n uic
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
 let y1_size = abs(y1)

@@ -60,6 +60,22 @@ def environment(name):
 
 
 # DECKS
+def header_without_cshunt(header, run_dir):
+    """A copy of the corner's header with the cshunt option taken out.
+
+    With the shunt capacitors the operating point of the OTA deck's open-loop copies
+    settled in a wrong state at ff_hot (output common mode 0.69 V). That deck runs only
+    .op, .ac and .noise, where they serve nothing.
+    """
+    if not header.is_file():
+        raise BenchError(f"missing {header}")
+    text = header.read_text()
+    changed = re.sub(r"(?im)^(\s*\.options?\b.*?)\s+cshunt\s*=\s*\S+", r"\1", text)
+    copy = run_dir / "header_no_cshunt.spice"
+    copy.write_text(changed)
+    return copy
+
+
 def write_deck(template, run_dir, header, netlist):
     """The template deck with the corner's header and netlist after its title line."""
     if not template.is_file():
@@ -227,15 +243,31 @@ def characterise(run_dir, header, netlist, vdd, vref, kelvin):
     Returns the printed figures and the model parameters, as keywords of
     agreement.bitstream, that follow from them.
     """
-    deck = write_deck(ROOT / "bench/model_ota.sp", run_dir, header, netlist)
+    deck = write_deck(ROOT / "bench/model_ota.sp", run_dir, header_without_cshunt(header, run_dir), netlist)
     vcm = float(environment("SIGNOFF_VCM"))
     paths = simulate(run_dir, deck, ["model_op.dat", "model_ac_voltage.dat", "model_ac_current.dat",
                                      "model_noise_unity.dat", "model_noise_integrator.dat"])
     check_operating_point(paths[0], vcm)
     ota = ota_figures(*paths[1:])
 
+    # The whole first integrator sometimes stops with "timestep too small" at a place that
+    # moves with any change of step, so a stopped run is repeated once with a shorter one.
     deck = write_deck(ROOT / "bench/model_resonator.sp", run_dir, header, netlist)
-    (path,) = simulate(run_dir, deck, ["model_resonator.dat"])
+    try:
+        (path,) = simulate(run_dir, deck, ["model_resonator.dat"])
+    except BenchError as error:
+        log = run_dir / "model_resonator.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        text = deck.read_text()
+        shorter = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+) uic$", r"tran \1 \2 0 0.25n uic", text)
+        if shorter == text:
+            raise BenchError("the resonator deck has no 'tran STEP STOP 0 MAXSTEP uic' line") from error
+        (run_dir / "model_resonator.log").replace(run_dir / "model_resonator.attempt1.log")
+        deck.write_text(shorter)
+        (path,) = simulate(run_dir, deck, ["model_resonator.dat"])
+        print("note: the resonator run stopped with timestep too small and was repeated with a "
+              "0.25 ns maximum step; the first log is model_resonator.attempt1.log")
     g, offset = resonator_fit(path, vdd, vref)
 
     # in-band noise referred to the differential input

@@ -80,6 +80,20 @@ class Files(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
+    def test_header_loses_only_cshunt(self):
+        header = self.path / "header.spice"
+        header.write_text(".lib models.lib mos_ff\n.option seed=1 reltol=1e-4 method=gear cshunt=1e-15\n"
+                          ".temp 85\n.param cshunt_note=1\n")
+        text = bench.header_without_cshunt(header, self.path).read_text()
+        self.assertIn(".option seed=1 reltol=1e-4 method=gear\n", text)
+        self.assertNotIn("cshunt=1e-15", text)
+        self.assertIn(".temp 85", text)
+        self.assertIn(".param cshunt_note=1", text)
+
+    def test_missing_header_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.header_without_cshunt(self.path / "absent.spice", self.path)
+
     def test_missing_table_fails(self):
         with self.assertRaises(AnalysisError):
             analysis.read_table(self.path / "absent.dat")
