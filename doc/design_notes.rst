@@ -57,6 +57,13 @@ OTA and common-mode feedback
   starved when the outputs were low after power-down, and vbcm held them
   there (376 mV).
 
+* **Flicker noise over budget (open).** The model bench puts the first
+  OTA's in-band flicker at 12.9 uV at tt and 13.7 uV at ff_hot against the
+  plan's 8 uV, so the lowest tone bin misses 72 dB at tt (71.91 dB). First-
+  stage loads of twice the width and length (four times the area, the same
+  W/L) were tried: ota_loop at ss_cold then read 32 to 47 deg of phase
+  margin, so they were not kept.
+
 Comparator, clock generator and bias
 ------------------------------------
 
