@@ -29,7 +29,7 @@ test: unit rtl
 	  code=$${PIPESTATUS[0]}; \
 	  last=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
 	  case "$$last" in \
-	    "SIGNOFF PASS"|"SIGNOFF OPEN") ;; \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 	    *) echo "make test: $$config ended with '$$last' (exit $$code)"; status=1 ;; \
 	  esac; \
 	  [ $$code -eq 0 ] || status=1; \

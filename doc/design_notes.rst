@@ -59,10 +59,10 @@ OTA and common-mode feedback
 
 * **Flicker noise over budget (open).** The model bench puts the first
   OTA's in-band flicker at 12.9 uV at tt and 13.7 uV at ff_hot against the
-  plan's 8 uV, so the lowest tone bin misses 72 dB at tt (71.91 dB). First-
-  stage loads of twice the width and length (four times the area, the same
-  W/L) were tried: ota_loop at ss_cold then read 32 to 47 deg of phase
-  margin, so they were not kept.
+  plan's 8 uV, so the lowest tone bin misses 72 dB at tt and ss_hot (71.87
+  and 71.85 dB in the CI run). First-stage loads of twice the width and
+  length (four times the area, the same W/L) were tried: ota_loop at
+  ss_cold then read 32 to 47 deg of phase margin, so they were not kept.
 
 Comparator, clock generator and bias
 ------------------------------------
