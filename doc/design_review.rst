@@ -106,7 +106,9 @@ run that covers the finding, or the part that is not built yet and stands in
      - medium
      - Agreement moved into the modulator bench, the sequencer stops its
        clock after VALID, the first run timed at ss_cold.
-     - CPU time of each modulator run, recorded in the README. The first
+     - CPU time of each modulator run, recorded in the README (13 to 15
+       minutes, 20 to 25 minutes when ngspice stopped and the run was
+       repeated). The first
        timed whole runs took 31 and 33 minutes of CPU at tt and ss_cold, and the bench was reworked
        before anything was built on it (see the design notes).
    * - R11
