@@ -156,7 +156,22 @@ Model bench
   times the virtual-ground noise, which is beta times the output noise, so the
   input-referred term is beta times the output noise: 5.2 uV at tt, against
   the plan's 2kT beta/Cm1 estimate of 6 uV.
+* **Shunt capacitors upset the OTA deck at ff_hot.** With cshunt in the
+  sign-off header, the operating point of the model bench's OTA deck settled
+  with the output common mode at 0.69 V at ff_hot, so the model bench and
+  the agreement run in the modulator bench stopped there. An
+  ``.option cshunt=0`` in the deck did not override the header. model.py now
+  gives that deck, which runs only .op, .ac and .noise, a copy of the header
+  without cshunt; the resonator transient keeps it.
 * **Tone bin of the row.** A version that judged bin 103 alone passed at
   ss_hot with 72.23 dB while bin 61 gave 71.88 dB. The specification holds
   every in-band tone to 72 dB, so ``sndr_db`` is the lowest of bins 61, 103
   and 151.
+
+Build and CI
+------------
+
+* **make test failed on an open verdict.** The Makefile compared the last
+  line of ``signoff run`` with "SIGNOFF OPEN" exactly, but the line carries
+  a summary after the verdict, so a run that ended SIGNOFF OPEN with exit 0
+  failed make test. The comparison now takes the verdict as a prefix.
