@@ -16,7 +16,9 @@ rclk ck0 ck1 50
 xckbuf clk ck1 vdd 0 sg13g2_buf_2
 vpd pd0 0 pwl(0 0 410n 0 410.2n {vdd})
 rpd pd0 pd 100
-vrst rst0 0 pwl(0 0 410n 0 410.2n {vdd})
+* Reset starts high, as the sequencer holds it at power-up, so that the chopper's
+* flip-flop has one operating point.
+vrst rst0 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 410n 0 410.2n {vdd})
 rrst rst0 rst 100
 
 * COMPARATOR
@@ -34,25 +36,28 @@ cwd d 0 10f
 cwdb db 0 5f
 
 * DEVICE UNDER TEST
-xdut vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb cclk rsto rstob satdsm_clockgen
+xdut vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb cclk rsto rstob ch chb satdsm_clockgen
 
 * SWITCH LOADS
 * Gate-equivalent loads of both integrators, channels at the signal level.
 xlp1 sdi p1 sdi 0 sg13_lv_nmos w=100u l=0.13u ng=10
 xlp1b sd p1b sd vdd sg13_lv_pmos w=20u l=0.13u ng=2
-xlp1d sd p1d sd 0 sg13_lv_nmos w=210u l=0.13u ng=20
-xlp1db sd p1db sd vdd sg13_lv_pmos w=210u l=0.13u ng=20
+xlp1d sd p1d sd 0 sg13_lv_nmos w=266u l=0.13u ng=26
+xlp1db sd p1db sd vdd sg13_lv_pmos w=266u l=0.13u ng=26
 xlp2 sd p2 sd 0 sg13_lv_nmos w=20u l=0.13u ng=2
 xlp2b sd p2b sd vdd sg13_lv_pmos w=20u l=0.13u ng=2
 xlp2d sd p2d sd 0 sg13_lv_nmos w=10u l=0.13u ng=2
 xlp2db sd p2db sd vdd sg13_lv_pmos w=10u l=0.13u ng=2
-xlpi sdi pi sdi 0 sg13_lv_nmos w=44u l=0.13u ng=4
-xlsp sd sp sd 0 sg13_lv_nmos w=200u l=0.13u ng=20
-xlspb sd spb sd vdd sg13_lv_pmos w=200u l=0.13u ng=20
-xlsn sd sn sd 0 sg13_lv_nmos w=200u l=0.13u ng=20
-xlsnb sd snb sd vdd sg13_lv_pmos w=200u l=0.13u ng=20
-xlrst sd rsto sd 0 sg13_lv_nmos w=60u l=0.13u ng=6
-xlrstb sd rstob sd 0 sg13_lv_nmos w=80u l=0.13u ng=8
+xlpi sdi pi sdi 0 sg13_lv_nmos w=84u l=0.13u ng=8
+xlsp sd sp sd 0 sg13_lv_nmos w=256u l=0.13u ng=26
+xlspb sd spb sd vdd sg13_lv_pmos w=256u l=0.13u ng=26
+xlsn sd sn sd 0 sg13_lv_nmos w=256u l=0.13u ng=26
+xlsnb sd snb sd vdd sg13_lv_pmos w=256u l=0.13u ng=26
+xlrst sd rsto sd 0 sg13_lv_nmos w=200u l=0.13u ng=20
+xlrstb sd rstob sd 0 sg13_lv_nmos w=260u l=0.13u ng=26
+* first OTA's chopper switches, channels at the input common mode
+xlch sdi ch sdi 0 sg13_lv_nmos w=120u l=0.13u ng=12
+xlchb sdi chb sdi 0 sg13_lv_nmos w=120u l=0.13u ng=12
 
 * wire
 cwp1 p1 0 50f
@@ -72,11 +77,13 @@ cwsnb snb 0 60f
 cwcclk cclk 0 10f
 cwrst rsto 0 30f
 cwrstb rstob 0 30f
+cwch ch 0 40f
+cwchb chb 0 40f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(p1) v(p1d) v(cclk) v(p2) v(p2d) v(pi) v(sp) v(sn) v(d) v(p1b) v(p1db) v(p2b) v(p2db) v(pib) v(spb) v(snb) vsup#branch
-tran 10p 520n
+save v(vdd) v(clk) v(p1) v(p1d) v(cclk) v(p2) v(p2d) v(pi) v(sp) v(sn) v(d) v(p1b) v(p1db) v(p2b) v(p2db) v(pib) v(spb) v(snb) v(ch) v(chb) vsup#branch
+tran 10p 520n 0 50p
 let vs = v(vdd)[0]
 let n1 = v(p1)/vs
 let n1d = v(p1d)/vs
@@ -86,6 +93,8 @@ let n2d = v(p2d)/vs
 let npi = v(pi)/vs
 let nsel = (v(sp)+v(sn))/vs
 let nd = v(d)/vs
+let nch = v(ch)/vs
+let nchb = v(chb)/vs
 
 * gaps, delays and select margin over cycles 3 to 7
 let gap = 1
@@ -93,6 +102,9 @@ let gapmax = 0
 let dly = 1
 let dlymax = 0
 let margin = 1
+let chop = 1
+let chopmax = 0
+let flips = 0
 let k = 3
 while k < 8
   let tf = 10e-9 + 50e-9*(k-1) + 24.9e-9
@@ -132,6 +144,17 @@ while k < 8
   * d moves after the last reference switch opens
   meas tran td when nd=0.5 cross=1 from=$&tb to=$&te
   let margin = min(margin, td - max(f2d, fsel))
+
+  * chopper flips once, after every phase-2 switch has opened
+  let tch = 0
+  meas tran tch when nch=0.5 cross=1 from=$&tb to=$&te
+  let tchb = 0
+  meas tran tchb when nchb=0.5 cross=1 from=$&tb to=$&te
+  if (tch > tb) & (tchb > tb)
+    let flips = flips + 1
+  end
+  let chop = min(chop, min(tch, tchb) - max(max(f2, f2d), max(fpi, fsel)))
+  let chopmax = max(chopmax, max(tch, tchb) - min(r1, r1d))
   let k = k + 1
 end
 
@@ -143,6 +166,12 @@ meas tran hi4 max n2 from=510n to=520n
 meas tran hi5 max n2d from=510n to=520n
 meas tran hi6 max npi from=510n to=520n
 meas tran hi7 max nsel from=510n to=520n
+meas tran hich max nch from=510n to=520n
+meas tran lochb min nchb from=510n to=520n
+let chreset = 0
+if (hich < 0.05) & (lochb > 0.95)
+  let chreset = 1
+end
 let ncomp = (v(p1b)+v(p1db)+v(p2b)+v(p2db)+v(pib)+v(spb)+v(snb))/vs
 meas tran lo1 min ncomp from=510n to=520n
 let pdok = 0
@@ -167,6 +196,12 @@ echo "delay_ns = $&dlyns"
 echo "delay_max_ns = $&dlymaxns"
 echo "select_margin_ns = $&marginns"
 echo "pd_ok = $&pdok"
+let chopns = chop*1e9
+let chopmaxns = chopmax*1e9
+echo "chop_margin_ns = $&chopns"
+echo "chop_late_ns = $&chopmaxns"
+echo "chop_flips = $&flips"
+echo "chop_reset_ok = $&chreset"
 echo "power_mw = $&pw"
 echo "pd_current_ua = $&ileak"
 .endc

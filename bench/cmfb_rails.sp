@@ -5,32 +5,37 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 vcmsrc vcmx 0 {vcm}
 rvcm vcmx vcm 50
-vcmisrc vcmix 0 0.22
-rvcmi vcmix vcmi 50
-ib1 vdd ibias1 20u
-ib2 vdd ibias2 20u
 
-* CLOCK PHASES
-* 20 MHz, p1 while CLK is high, 1.4 ns non-overlap, 0.2 ns edges through 200 Ohm
-vp1 p1x 0 pulse(0 {vdd} 1n 0.2n 0.2n 22.4n 50n)
-vp1b p1bx 0 pulse({vdd} 0 1n 0.2n 0.2n 22.4n 50n)
-vp2 p2x 0 pulse(0 {vdd} 26n 0.2n 0.2n 22.4n 50n)
-vp2b p2bx 0 pulse({vdd} 0 26n 0.2n 0.2n 22.4n 50n)
+* CLOCK PHASES, RESET AND TRIM
+* 20 MHz, p1 while CLK is high, 1.4 and 1.2 ns gaps, 0.2 ns edges through 200 Ohm.
+* p1 is high at time zero, so every flying capacitor has a DC path in the
+* operating point. trim rises after six cycles, as BIAS_OK would after power-down
+* release: until then the replica holds vbcm, and the servo does not follow cmfb
+* to the rail. The 20 cycles are counted from the start, not from trim.
+vp1 p1x 0 pulse({vdd} 0 23n 0.2n 0.2n 27.6n 50n)
+vp1b p1bx 0 pulse(0 {vdd} 23n 0.2n 0.2n 27.6n 50n)
+vp2 p2x 0 pulse(0 {vdd} 24.6n 0.2n 0.2n 24.6n 50n)
+vp2b p2bx 0 pulse({vdd} 0 24.6n 0.2n 0.2n 24.6n 50n)
 vrst rstx 0 {vdd}
 vrstb rstbx 0 0
+vtrim trimx 0 pwl(0 0 300n 0 300.2n {vdd})
 rp1 p1x p1 200
 rp1b p1bx p1b 200
 rp2 p2x p2 200
 rp2b p2bx p2b 200
 rrst rstx rst 200
 rrstb rstbx rstb 200
+rtrim trimx trim 200
 
 * RESET LOOP
 * As in the integrator: the OTA closes through level-shift capacitors that a
 * flying pair refreshes to vcm - vcmi, the sampling capacitors hang on the
-* virtual grounds and the next stage loads the outputs.
-.subckt resetloop vdd pd vcm vcmi ibias p1 p1b p2 p2b rst rstb outp outn cmfb
-xota vdd 0 vgp vgn outp outn cmfb vbcm ibias pd satdsm_ota
+* virtual grounds and the next stage loads the outputs. Each loop has a bias
+* block of its own.
+.subckt resetloop vdd pd vcm trim p1 p1b p2 p2b rst rstb outp outn cmfb
+xbias vdd 0 pd ibias ibias2 vcmi bias_ok satdsm_bias
+xota vdd 0 vgp vgn outp outn cmfb vbcm ibias pd trim 0 vdd satdsm_ota
+xservo vdd 0 cmfb vbcm ibias trim pd satdsm_cmservo
 xcmfb vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b rst rstb satdsm_cmfb
 
 xlsp vgn outp cap_cmim w=11.55u l=11.55u
@@ -70,26 +75,26 @@ cwop outp 0 15f
 cwon outn 0 15f
 .ends
 
-xlow vdd pd vcm vcmi ibias1 p1 p1b p2 p2b rst rstb olp oln cmlow resetloop
-xhigh vdd pd vcm vcmi ibias2 p1 p1b p2 p2b rst rstb ohp ohn cmhigh resetloop
+xlow vdd pd vcm trim p1 p1b p2 p2b rst rstb olp oln cmlow resetloop
+xhigh vdd pd vcm trim p1 p1b p2 p2b rst rstb ohp ohn cmhigh resetloop
 
 .ic v(cmlow)=0 v(cmhigh)={vdd}
 
-.save v(olp) v(oln) v(ohp) v(ohn) v(cmlow) v(cmhigh) v(vcm)
+.save v(olp) v(oln) v(ohp) v(ohn) v(vcm)
 
-.tran 0.1n 1.05u
+.tran 0.1n 1u
 
 .control
 set num_threads=1
 run
-meas tran cm_low find v(olp) at=997n
-meas tran cm_low_n find v(oln) at=997n
-meas tran cm_high find v(ohp) at=997n
-meas tran cm_high_n find v(ohn) at=997n
-meas tran vcm_ref find v(vcm) at=997n
-let err_low = 1000*abs((cm_low+cm_low_n)/2-vcm_ref)
-let err_high = 1000*abs((cm_high+cm_high_n)/2-vcm_ref)
-echo "cm_error_low_mv = $&err_low"
-echo "cm_error_high_mv = $&err_high"
+let cm_low_wave = (v(olp) + v(oln))/2 - v(vcm)
+let cm_high_wave = (v(ohp) + v(ohn))/2 - v(vcm)
+* the 20th cycle
+meas tran cm_low avg cm_low_wave from=950n to=1000n
+meas tran cm_high avg cm_high_wave from=950n to=1000n
+let cm_error_low_mv = abs(cm_low)*1e3
+let cm_error_high_mv = abs(cm_high)*1e3
+echo "cm_error_low_mv = $&cm_error_low_mv"
+echo "cm_error_high_mv = $&cm_error_high_mv"
 .endc
 .end

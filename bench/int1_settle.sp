@@ -16,13 +16,14 @@ vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
 vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
 vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
 
-* INPUT AND CONTROL
-* vinp, vinn, vd and vrst come from the pattern file.
+* INPUT, CLOCK AND CONTROL
+* vinp, vinn, vd, vrst and vclk come from the pattern file. The clock starts once the
+* bias is up, 10 cycles before reset release, and its last phase 2 is long enough
+* to settle.
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 rd d_src d 1k
 rrst rst_src rst 1k
-vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
 vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} 300n {vdd} 301n 0)
 rpd pd_src pd 1k
@@ -30,11 +31,11 @@ rpd pd_src pd 1k
 * BLOCKS
 xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
 xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
-+ cclk rsti rstib satdsm_clockgen
++ cclk rsti rstib ch chb satdsm_clockgen
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd satdsm_int1
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd bias_ok ch chb satdsm_int1
 xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias2 pd satdsm_int2
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias2 pd bias_ok satdsm_int2
 xcmp vdd 0 y2p y2n cclk q qb satdsm_comparator
 
 * WIRE LOADS
@@ -47,7 +48,7 @@ cwvcmi vcmi 0 50f
 .control
 set num_threads=1
 save v(clk) v(p2) v(y1p) v(y1n) v(y2p) v(y2n)
-tran 0.05n 3250n 0 1n uic
+tran 0.05n 2325n 0 1n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -23,6 +23,9 @@ rinn vinn_src vinn 50
 
 * CLOCK, POWER-DOWN AND RESET
 * Reset falls just after a rising clock edge, as the sequencer's register drives it.
+* It falls 900 ns after power-down, about 0.6 us after BIAS_OK hands vbcm from the
+* replica to the servo, so the common-mode loop has less time here than behind
+* the sequencer's 20 cycles.
 vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
 vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} 300n {vdd} 301n 0)
@@ -33,11 +36,11 @@ rrst rst_src rst 1k
 * BLOCKS
 xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
 xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
-+ cclk rsti rstib satdsm_clockgen
++ cclk rsti rstib ch chb satdsm_clockgen
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd satdsm_int1
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd bias_ok ch chb satdsm_int1
 xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias2 pd satdsm_int2
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias2 pd bias_ok satdsm_int2
 xcmp vdd 0 y2p y2n cclk d db satdsm_comparator
 
 * WIRE LOADS

@@ -127,6 +127,47 @@ def settle_time(time, signal, start, final, step, tolerance):
     return max(0.0, instant - start)
 
 
+def settle_within(time, signal, start, stop, settled, step, tolerance):
+    """Time from start until signal stays within tolerance * |step| of settled up to stop.
+
+    settled is the value the step settles to, which the caller takes from the ideal
+    step and the static gain, never from the signal at stop. Returns the time and
+    whether the signal lay inside the band at stop; a signal still outside it reads
+    stop - start.
+    """
+    _check(time, signal)
+    if step == 0 or tolerance <= 0:
+        raise MeasureError("step and tolerance must be non-zero")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    band = abs(step) * tolerance
+    if abs(value_at(time, signal, stop) - settled) > band:
+        return stop - start, False
+    points = [(start, value_at(time, signal, start))]
+    points += [(t, v) for t, v in zip(time, signal) if start < t < stop]
+    points.append((stop, value_at(time, signal, stop)))
+    for index in range(len(points) - 1, -1, -1):
+        instant, value = points[index]
+        if abs(value - settled) > band:
+            later, after = points[index + 1]
+            edge = settled + band if value > settled + band else settled - band
+            share = (edge - value) / (after - value) if after != value else 1.0
+            return max(0.0, instant + share * (later - instant) - start), True
+    return 0.0, True
+
+
+def largest_error(time, signal, start, stop, settled, step):
+    """Largest |signal - settled| / |step| from start to stop, both ends included."""
+    _check(time, signal)
+    if step == 0:
+        raise MeasureError("step must be non-zero")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("the window lies outside the waveform")
+    values = [value_at(time, signal, start), value_at(time, signal, stop)]
+    values += [v for t, v in zip(time, signal) if start < t < stop]
+    return max(abs(value - settled) for value in values) / abs(step)
+
+
 # BITSTREAM
 def sample_bits(time, clock, data, threshold, edge, after, count):
     """Data read at count edges of clock after the instant after, as +1 and -1."""

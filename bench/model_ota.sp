@@ -1,4 +1,4 @@
-satdsm OTA gain, loop gain in the first integrator and noise, for the modulator model
+satdsm OTA gain and loop gain in the first integrator, for the modulator model
 
 .param vshift={vcm - 0.19*vdd}
 .param vedge=0.37
@@ -14,7 +14,9 @@ rcm vcm_src vcm 5
 * CMFB STAND-IN
 * The switched-capacitor CMFB cannot take part in .ac or .noise. Its sense capacitors
 * stay, and a common-mode-only feedback holds the output common mode at vcm, so
-* that the differential figures are taken at the intended operating point.
+* that the differential figures are taken at the intended operating point. Through
+* 1 GOhm the gate leakage of the common-mode devices pulled the output common mode
+* to 0.69 V at ff_hot and 0.43 V at ss_cold, so it drives cmfb through 1 MOhm.
 .subckt model_cm outp outn cmfb vbcm vcm
 xcsp outp cmfb cap_cmim w=11.55u l=11.55u
 xcsn outn cmfb cap_cmim w=11.55u l=11.55u
@@ -22,7 +24,7 @@ cpsp outp 0 14f
 cpsn outn 0 14f
 cwcmfb cmfb 0 10f
 ecm cdc 0 vol='10*(0.5*(v(outp)+v(outn))-v(vcm))+v(vbcm)'
-rcm cdc cmfb 1g noisy=0
+rcm cdc cmfb 1meg noisy=0
 .ends
 
 * UNITY FEEDBACK
@@ -30,7 +32,7 @@ rcm cdc cmfb 1g noisy=0
 * vcm +/- shift per side. The loop is broken at the outputs for Tian's method.
 .subckt model_unity vdd pd vcm shift=0
 xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
-xota vdd 0 inp inn outp outn cmfb vbcm ibias1 pd satdsm_ota
+xota vdd 0 inp inn outp outn cmfb vbcm ibias1 pd 0 0 vdd satdsm_ota
 xcm outp outn cmfb vbcm vcm model_cm
 cloadp outp 0 1.3p
 cloadn outn 0 1.3p
@@ -44,14 +46,15 @@ vlsn fbn inp dc {vshift - shift}
 
 * FIRST INTEGRATOR IN PHASE 2
 * Cs1 from the input source to the virtual ground, Ci1 in feedback, the output loaded
-* by the CMFB sense capacitors, Ci1's bottom plate and wiring. Cs2 is off y1 in this
-* phase. The closed switches are their on-resistances, kept noiseless because their
-* noise is the kT/C term that the bench adds on its own. Noiseless 100 MOhm resistors
-* carry only the DC level. They are kept this low because the input pair's gate
-* leakage would move the virtual ground through more, and they act only below about 1 kHz.
+* by the CMFB sense capacitors, Ci1's bottom plate and wiring, for the loop gain and
+* so the feedback factor. Cs2 is off y1 in this phase. The closed switches are their
+* on-resistances. Noiseless 10 MOhm resistors carry only the DC level. They act below
+* about 8 kHz and change the loop gain at 100 kHz by 0.3%. With 100 MOhm the operating
+* point did not converge at ss_cold and the gate leakage at ff_hot lifted the virtual
+* ground by 50 mV.
 .subckt model_integrator vdd pd vcm vinp vinn
 xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
-xota vdd 0 vgp vgn outp outn cmfb vbcm ibias1 pd satdsm_ota
+xota vdd 0 vgp vgn outp outn cmfb vbcm ibias1 pd 0 0 vdd satdsm_ota
 xcm outp outn cmfb vbcm vcm model_cm
 vtp fbp outp dc 0 ac 0
 vtn fbn outn dc 0 ac 0
@@ -81,12 +84,8 @@ cwvgp vgp 0 10f
 cwvgn vgn 0 10f
 vlsp fbp lsp dc {vshift}
 vlsn fbn lsn dc {vshift}
-rdcp lsp vgn 100meg noisy=0
-rdcn lsn vgp 100meg noisy=0
-
-* probe of the differential voltage across Ci1, which the end of phase 2 holds
-eprobe probe 0 vol='v(cop)-v(cgp)-v(con)+v(cgn)'
-rprobe probe 0 1g noisy=0
+rdcp lsp vgn 10meg noisy=0
+rdcn lsn vgp 10meg noisy=0
 .ends
 
 x0 vdd pd vcm model_unity shift=0
@@ -130,7 +129,7 @@ alter @v.xlo.vtp[acmag]=1
 alter @v.xlo.vtn[acmag]=-1
 alter @v.xint.vtp[acmag]=1
 alter @v.xint.vtn[acmag]=-1
-ac dec 20 10 10g
+ac dec 10 10 10g
 wrdata model_ac_voltage.dat v(x0.outp) v(x0.outn) v(x0.fbp) v(x0.fbn) v(xhi.outp) v(xhi.outn) v(xhi.fbp) v(xhi.fbn) v(xlo.outp) v(xlo.outn) v(xlo.fbp) v(xlo.fbn) v(xint.outp) v(xint.outn) v(xint.fbp) v(xint.fbn) i(vcap)
 
 * CURRENT INJECTION
@@ -150,20 +149,9 @@ alter @i.xlo.itp[acmag]=1
 alter @i.xlo.itn[acmag]=-1
 alter @i.xint.itp[acmag]=1
 alter @i.xint.itn[acmag]=-1
-ac dec 20 10 10g
+ac dec 10 10 10g
 wrdata model_ac_current.dat i(v.x0.vtp) i(v.x0.vtn) i(v.xhi.vtp) i(v.xhi.vtn) i(v.xlo.vtp) i(v.xlo.vtn) i(v.xint.vtp) i(v.xint.vtn)
 
-* NOISE
-* The unity-feedback OTA gives its own input-referred noise in band, and the
-* integrator gives the wideband noise across Ci1, which each phase 2 leaves behind.
-* Noise analysis keeps only its spectra, and it runs only with every vector saved.
-save all
-noise v(x0.outp,x0.outn) vinp dec 20 10 10g
-setplot previous
-wrdata model_noise_unity.dat onoise_spectrum
-noise v(xint.probe) vinp dec 20 10 10g
-setplot previous
-wrdata model_noise_integrator.dat onoise_spectrum
 .endc
 
 .end

@@ -1,8 +1,4 @@
-satdsm resonator coefficient on the first integrator, input equal to the DAC level
-
-.param y2=1.0
-.param t_release=1200.3n
-.param t_swap=1587.5n
+satdsm resonator coefficient and step settling of the first integrator
 
 .include ../spice/satdsm_int1.spice
 
@@ -18,36 +14,30 @@ vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
 vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
 vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
 
-* INPUT AT +FULL SCALE WITH THE DAC AT +1
-* Cs1 then takes no charge, and y1 moves by the resonator charge alone.
-vinp vinp_src 0 pwl(0 0 {t_ramp} {vcm + vref/2})
+* INPUT, DAC, SECOND INTEGRATOR OUTPUT AND RESET
+* vinp, vinn, vd, vy2p, vy2n and vrst are written by model.py from its cycle table.
+* In the resonator cycles the input equals the DAC level, so Cs1 takes no charge and
+* y1 moves by the resonator charge alone while y2 is held at +1, then at -1.
 rinp vinp_src vinp 50
-vinn vinn_src 0 pwl(0 0 {t_ramp} {vcm - vref/2})
 rinn vinn_src vinn 50
-vd d_src 0 pwl(0 0 {t_ramp} {vdd})
 rd d_src d 1k
-
-* SECOND INTEGRATOR OUTPUT
-* y2 is held at +y2 until the middle of a phase 2, then at -y2.
-vy2p y2p_src 0 pwl(0 0 {t_ramp} {vcm + y2*vref/2} {t_swap} {vcm + y2*vref/2} {t_swap + 0.2n} {vcm - y2*vref/2})
 ry2p y2p_src y2p 100
-vy2n y2n_src 0 pwl(0 0 {t_ramp} {vcm - y2*vref/2} {t_swap} {vcm - y2*vref/2} {t_swap + 0.2n} {vcm + y2*vref/2})
 ry2n y2n_src y2n 100
+rrst rst_src rst 1k
 
-* CLOCK, POWER-DOWN AND RESET
-vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
+* CLOCK AND POWER-DOWN
+* The clock, written by model.py, starts once the bias is up, because every clock cycle
+* of the whole integrator costs several seconds.
 rclk clk_src clk 50
 vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} 300n {vdd} 301n 0)
 rpd pd_src pd 1k
-vrst rst_src 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release + 0.1n} 0)
-rrst rst_src rst 1k
 
 * BLOCKS
 xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
 xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
-+ cclk rsti rstib satdsm_clockgen
++ cclk rsti rstib ch chb satdsm_clockgen
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd satdsm_int1
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rsti rstib ibias1 pd bias_ok ch chb satdsm_int1
 
 * SECOND-STAGE LOAD
 * Cs2 of 0.5 pF per side with its bottom plate, as the second integrator shows it in phase 1.
@@ -62,6 +52,8 @@ cwy1n y1n 0 30f
 cwy2p y2p 0 30f
 cwy2n y2n 0 30f
 cwvcmi vcmi 0 50f
+
+* PATTERN
 
 .control
 set num_threads=1

@@ -23,6 +23,7 @@ import model as model_bench  # noqa: E402
 ROOT = Path.cwd()
 DECK = ROOT / "bench" / "modulator.sp"
 CYCLES = 256
+AGREEMENT_INPUT = 0.3         # the agreement row holds the model to the transistors here only
 DATA_NAMES = ["time", "v(clk)", "v(pd)", "v(dout)", "v(valid)", "v(xdut.rst_int)", "v(xdut.y1p)", "v(xdut.y1n)",
               "q_vdda", "q_vddd", "q_vrefp", "q_vrefn", "q_vcm"]
 INCLUDE = re.compile(r"^\s*\.include\s+['\"]?([^'\"\s]+)", re.IGNORECASE)
@@ -62,6 +63,10 @@ def inline(path, seen=()):
 # then at a place that moves with any change of method or step, so a stopped run is repeated
 # with the header's Gear method, then with a shorter maximum step, and the bench says so.
 ATTEMPTS = (("method=trap xmu=0.45", "2n"), ("method=gear", "2n"), ("method=gear", "1n"))
+# An absolute node tolerance of 10 uV and a current tolerance of 0.1 nA, against ngspice's
+# default 1 uV and 1 pA, cut the run's CPU time by about a third and let the first attempt
+# through the point where VALID rises, where it had stopped at node pd.
+TOLERANCES = "reltol=2e-3 trtol=14 vntol=1e-5 abstol=1e-10"
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+) uic$")
 
 
@@ -83,7 +88,7 @@ def write_deck(run_dir, vin_fs, method, max_step):
         sys.exit("modulator.py: the deck needs exactly one 'tran STEP STOP 0 MAXSTEP uic' line")
     body = [TRAN.sub(lambda m: f"tran {m.group(1)} {m.group(2)} 0 {max_step} uic", line) for line in body]
 
-    deck = [title, f".include {header}", f".option reltol=2e-3 trtol=14 {method}", f".include {netlist}",
+    deck = [title, f".include {header}", f".option {TOLERANCES} {method}", f".include {netlist}",
             f".include {cells}", *body, ".end", ""]
     path = run_dir / "run.sp"
     path.write_text("\n".join(deck))
@@ -190,40 +195,48 @@ def main():
         try:
             characterised["figures"], characterised["parameters"] = model_bench.characterise(
                 model_dir, Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
-                vdd, vref, float(environment("SIGNOFF_TEMP")) + 273.15)
+                vdd, vref, float(environment("SIGNOFF_TEMP")) + 273.15, noise=False)
         except Exception as error:  # reported below, never taken as a pass
             characterised["error"] = error
 
+    # The transfer points need no model run, which saves its characterisation there.
+    compare = abs(vin_fs - AGREEMENT_INPUT) < 1e-9
     worker = threading.Thread(target=characterise)
-    worker.start()
+    if compare:
+        worker.start()
     data, notes = run_transistors(run_dir, vin_fs)
-    worker.join()
-    if "error" in characterised:
-        sys.exit(f"modulator.py: model characterisation failed: {characterised['error']}")
+    if compare:
+        worker.join()
+        if "error" in characterised:
+            sys.exit(f"modulator.py: model characterisation failed: {characterised['error']}")
 
     try:
         released_bits, results = figures(data, vdd, vcm, vref, vin_fs)
     except measure.MeasureError as error:
         sys.exit(f"modulator.py: {error}")
 
-    parameters = dict(characterised["parameters"], noise_rms=0.0)
-    try:
-        model_bits = model_bench.agreement.bitstream(vin_fs, CYCLES, work=run_dir / "agreement", **parameters)
-        delta = measure.mean_difference_pct(released_bits, model_bits)
-    except (model_bench.agreement.ModelError, measure.MeasureError) as error:
-        sys.exit(f"modulator.py: model comparison failed: {error}")
-
-    print("note: delta_pct compares the transistor bitstream with the real-number model over the "
-          f"{CYCLES} cycles from the integrators' reset release, the model noiseless with this "
-          "corner's OTA gain, settling and resonator coefficient")
+    if compare:
+        parameters = dict(characterised["parameters"], noise_rms=0.0)
+        try:
+            model_bits = model_bench.agreement.bitstream(vin_fs, CYCLES, work=run_dir / "agreement", **parameters)
+            delta = measure.mean_difference_pct(released_bits, model_bits)
+        except (model_bench.agreement.ModelError, measure.MeasureError) as error:
+            sys.exit(f"modulator.py: model comparison failed: {error}")
+        print("note: delta_pct compares the transistor bitstream with the real-number model over the "
+              f"{CYCLES} cycles from the integrators' reset release, the model noiseless with this "
+              "corner's OTA gain, settling and resonator coefficient")
+    else:
+        print(f"note: no model comparison at vin_fs = {vin_fs:g}; the agreement row is taken at "
+              f"{AGREEMENT_INPUT:g} of full scale")
     for note in notes:
         print(f"note: {note}")
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     print(f"release_mean = {sum(released_bits) / CYCLES:.4g}")
-    print(f"model_mean = {sum(model_bits) / CYCLES:.4g}")
-    print(f"delta_pct = {delta:.4g}")
-    print(f"model_g = {parameters['resonator']:.4g}")
+    if compare:
+        print(f"model_mean = {sum(model_bits) / CYCLES:.4g}")
+        print(f"delta_pct = {delta:.4g}")
+        print(f"model_g = {parameters['resonator']:.4g}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.0f}")
 

@@ -23,12 +23,18 @@ vinp vinp_src 0 pwl(0 0 {t_ramp} {vcm + vin_fs*vref/2})
 rinp vinp_src vinp 50
 vinn vinn_src 0 pwl(0 0 {t_ramp} {vcm - vin_fs*vref/2})
 rinn vinn_src vinn 50
+cinppad vinp 0 0.5p
+cinnpad vinn 0 0.5p
 
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} {t_ramp} 0.2n 0.2n 24.8n 50n)
 rclk clk_src clk 50
+* pad and wiring on CLK and PD; without them runs stopped with "timestep too small"
+* at node clk or node pd
+cclkpad clk 0 0.5p
 vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} {t_release} {vdd} {t_release + 1n} 0)
-rpd pd_src pd 1k
+rpd pd_src pd 100
+cpdpad pd 0 1p
 
 * DUT AND PAD LOADS
 xdut vdda vddd 0 vinp vinn vrefp vrefn vcm clk pd dout valid satdsm

@@ -1,4 +1,4 @@
-OTA differential and common-mode loop gain, unity feedback, both bias settings
+OTA differential and common-mode loop gain in unity feedback, both bias settings and chopper states
 
 .param cload=1p
 
@@ -7,11 +7,17 @@ vdd vdd 0 {vdd}
 vpd pd 0 0
 vref_cm vcmref 0 {vcm}
 
+* BIAS
+* Each bias block feeds one full-bias and one half-bias copy, as in the modulator.
+xbias0 vdd 0 pd ibias01 ibias02 vcmi0 bias_ok0 satdsm_bias
+xbias1 vdd 0 pd ibias11 ibias12 vcmi1 bias_ok1 satdsm_bias
+
 * LOOP
 * The 0.33 V level shift stands for the charge that the integrating capacitors
-* hold between the output (vcm) and the virtual ground (vcmi).
-.subckt loop vdd pd vcmref ibias
-xota vdd 0 inp inn outp outn cmfb vbcm ibias pd satdsm_ota
+* hold between the output (vcm) and the virtual ground (vcmi). Trim is low, so
+* the replica sets vbcm.
+.subckt loop vdd pd vcmref ibias ch chb
+xota vdd 0 inp inn outp outn cmfb vbcm ibias pd 0 ch chb satdsm_ota
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
@@ -40,14 +46,27 @@ itc 0 cs dc 0 ac 0
 .ends
 
 * DEVICES UNDER TEST
-* First integrator's bias and second integrator's half bias, from bench sources.
-ib1 vdd ibias1 20u
-ib2 vdd ibias2 10u
-x1 vdd pd vcmref ibias1 loop
-x2 vdd pd vcmref ibias2 loop
+* Full and half bias with the chopper straight (ch low), then crossed.
+x1 vdd pd vcmref ibias01 0 vdd loop
+x2 vdd pd vcmref ibias02 0 vdd loop
+x3 vdd pd vcmref ibias11 vdd 0 loop
+x4 vdd pd vcmref ibias12 vdd 0 loop
+
+* OPERATING POINT
+* Start values near the solution. Without them the operating point failed at ss_cold.
+.nodeset v(x1.outp)={vcm} v(x1.outn)={vcm} v(x1.inp)={vcm-0.33} v(x1.inn)={vcm-0.33}
+.nodeset v(x1.xota.o1p)=0.3 v(x1.xota.o1n)=0.3 v(x1.xota.o2p)={vdd-0.45} v(x1.xota.o2n)={vdd-0.45} v(x1.cs)={vdd-0.5}
+.nodeset v(x2.outp)={vcm} v(x2.outn)={vcm} v(x2.inp)={vcm-0.33} v(x2.inn)={vcm-0.33}
+.nodeset v(x2.xota.o1p)=0.3 v(x2.xota.o1n)=0.3 v(x2.xota.o2p)={vdd-0.45} v(x2.xota.o2n)={vdd-0.45} v(x2.cs)={vdd-0.5}
+.nodeset v(x3.outp)={vcm} v(x3.outn)={vcm} v(x3.inp)={vcm-0.33} v(x3.inn)={vcm-0.33}
+.nodeset v(x3.xota.o1p)=0.3 v(x3.xota.o1n)=0.3 v(x3.xota.o2p)={vdd-0.45} v(x3.xota.o2n)={vdd-0.45} v(x3.cs)={vdd-0.5}
+.nodeset v(x4.outp)={vcm} v(x4.outn)={vcm} v(x4.inp)={vcm-0.33} v(x4.inn)={vcm-0.33}
+.nodeset v(x4.xota.o1p)=0.3 v(x4.xota.o1n)=0.3 v(x4.xota.o2p)={vdd-0.45} v(x4.xota.o2n)={vdd-0.45} v(x4.cs)={vdd-0.5}
 
 .save v(x1.outp) v(x1.outn) v(x1.fbp) v(x1.fbn) v(x1.cs) v(x1.cmfb) i(v.x1.vtp) i(v.x1.vtn) i(v.x1.vtc)
 .save v(x2.outp) v(x2.outn) v(x2.fbp) v(x2.fbn) v(x2.cs) v(x2.cmfb) i(v.x2.vtp) i(v.x2.vtn) i(v.x2.vtc)
+.save v(x3.outp) v(x3.outn) v(x3.fbp) v(x3.fbn) v(x3.cs) v(x3.cmfb) i(v.x3.vtp) i(v.x3.vtn) i(v.x3.vtc)
+.save v(x4.outp) v(x4.outn) v(x4.fbp) v(x4.fbn) v(x4.cs) v(x4.cmfb) i(v.x4.vtp) i(v.x4.vtn) i(v.x4.vtc)
 
 .control
 set num_threads=1
@@ -61,81 +80,59 @@ alter @v.x1.vtc[acmag]=0
 alter @v.x2.vtp[acmag]=0
 alter @v.x2.vtn[acmag]=0
 alter @v.x2.vtc[acmag]=0
+alter @v.x3.vtp[acmag]=0
+alter @v.x3.vtn[acmag]=0
+alter @v.x3.vtc[acmag]=0
+alter @v.x4.vtp[acmag]=0
+alter @v.x4.vtn[acmag]=0
+alter @v.x4.vtc[acmag]=0
 alter @i.x1.itp[acmag]=1
 alter @i.x1.itn[acmag]=-1
 alter @i.x1.itc[acmag]=1
 alter @i.x2.itp[acmag]=1
 alter @i.x2.itn[acmag]=-1
 alter @i.x2.itc[acmag]=1
+alter @i.x3.itp[acmag]=1
+alter @i.x3.itn[acmag]=-1
+alter @i.x3.itc[acmag]=1
+alter @i.x4.itp[acmag]=1
+alter @i.x4.itn[acmag]=-1
+alter @i.x4.itc[acmag]=1
 ac dec 40 10 10g
 
 * LOOP GAINS
-* Tian's combination of the two runs; the differential one uses the difference
-* of both halves, so the common-mode injection running beside it drops out.
+* Tian's combination of the two runs. The differential one uses the difference
+* of both halves, so the common-mode injection beside it drops out.
 let tv1 = -(ac1.v(x1.outp)-ac1.v(x1.outn))/(ac1.v(x1.fbp)-ac1.v(x1.fbn))
 let il1 = (i(v.x1.vtn)-i(v.x1.vtp))/2
 let ti1 = (1-il1)/il1
 let t1 = (tv1*ti1-1)/(tv1+ti1+2)
+let tcv1 = -ac1.v(x1.cs)/ac1.v(x1.cmfb)
+let tci1 = (1+i(v.x1.vtc))/(-i(v.x1.vtc))
+let tc1 = (tcv1*tci1-1)/(tcv1+tci1+2)
 let tv2 = -(ac1.v(x2.outp)-ac1.v(x2.outn))/(ac1.v(x2.fbp)-ac1.v(x2.fbn))
 let il2 = (i(v.x2.vtn)-i(v.x2.vtp))/2
 let ti2 = (1-il2)/il2
 let t2 = (tv2*ti2-1)/(tv2+ti2+2)
-let tcv1 = -ac1.v(x1.cs)/ac1.v(x1.cmfb)
-let tci1 = (1+i(v.x1.vtc))/(-i(v.x1.vtc))
-let tc1 = (tcv1*tci1-1)/(tcv1+tci1+2)
 let tcv2 = -ac1.v(x2.cs)/ac1.v(x2.cmfb)
 let tci2 = (1+i(v.x2.vtc))/(-i(v.x2.vtc))
 let tc2 = (tcv2*tci2-1)/(tcv2+tci2+2)
-
-let db1 = db(t1)
-let db2 = db(t2)
-let dbc1 = db(tc1)
-let dbc2 = db(tc2)
-let ph1 = 180/pi*cph(t1)
-let ph2 = 180/pi*cph(t2)
-let phc1 = 180/pi*cph(tc1)
-let phc2 = 180/pi*cph(tc2)
-
-* CROSSINGS
-* Each crossing starts at zero, so that a failed measure leaves a visible zero.
-let fu1 = 0
-let fu2 = 0
-let fc1 = 0
-let fc2 = 0
-meas ac fu1 when db1=0 fall=last
-meas ac fu2 when db2=0 fall=last
-meas ac fc1 when dbc1=0 fall=last
-meas ac fc2 when dbc2=0 fall=last
-meas ac p1 find ph1 at=fu1
-meas ac p2 find ph2 at=fu2
-meas ac pc1 find phc1 at=fc1
-meas ac pc2 find phc2 at=fc2
-meas ac g1 find db1 at=10
-meas ac g2 find db2 at=10
-
-* MARGINS
-* Phase wrapped into -180..180 and taken as its distance from -180.
-let w1 = p1-360*floor((p1+180)/360)
-let w2 = p2-360*floor((p2+180)/360)
-let wc1 = pc1-360*floor((pc1+180)/360)
-let wc2 = pc2-360*floor((pc2+180)/360)
-let m1 = (180-abs(w1))*(fu1 gt 0)
-let m2 = (180-abs(w2))*(fu2 gt 0)
-let mc1 = (180-abs(wc1))*(fc1 gt 0)
-let mc2 = (180-abs(wc2))*(fc2 gt 0)
-let pm = m1*(m1 le m2)+m2*(m1 gt m2)
-let cm_pm = mc1*(mc1 le mc2)+mc2*(mc1 gt mc2)
-let gbw = fu1/1e6
-let gain = g1*(g1 le g2)+g2*(g1 gt g2)
-let gbw_half = fu2/1e6
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cm_pm"
-echo "gbw_mhz = $&gbw"
-echo "dc_gain_db = $&gain"
-echo "pm_full_bias_deg = $&m1"
-echo "pm_half_bias_deg = $&m2"
-echo "cm_pm_full_bias_deg = $&mc1"
-echo "cm_pm_half_bias_deg = $&mc2"
-echo "gbw_half_bias_mhz = $&gbw_half"
+let tv3 = -(ac1.v(x3.outp)-ac1.v(x3.outn))/(ac1.v(x3.fbp)-ac1.v(x3.fbn))
+let il3 = (i(v.x3.vtn)-i(v.x3.vtp))/2
+let ti3 = (1-il3)/il3
+let t3 = (tv3*ti3-1)/(tv3+ti3+2)
+let tcv3 = -ac1.v(x3.cs)/ac1.v(x3.cmfb)
+let tci3 = (1+i(v.x3.vtc))/(-i(v.x3.vtc))
+let tc3 = (tcv3*tci3-1)/(tcv3+tci3+2)
+let tv4 = -(ac1.v(x4.outp)-ac1.v(x4.outn))/(ac1.v(x4.fbp)-ac1.v(x4.fbn))
+let il4 = (i(v.x4.vtn)-i(v.x4.vtp))/2
+let ti4 = (1-il4)/il4
+let t4 = (tv4*ti4-1)/(tv4+ti4+2)
+let tcv4 = -ac1.v(x4.cs)/ac1.v(x4.cmfb)
+let tci4 = (1+i(v.x4.vtc))/(-i(v.x4.vtc))
+let tc4 = (tcv4*tci4-1)/(tcv4+tci4+2)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.dat t1 t2 t3 t4 tc1 tc2 tc3 tc4
 .endc
 .end

@@ -31,8 +31,10 @@ cvalid valid 0 50f
 .control
 set num_threads=1
 save i(vdda) v(clk)
-tran 0.1n 2u
-meas tran idda avg i(vdda) from=1u to=2u
+* The run starts from the power-down operating point, so six whole clock cycles
+* after the first few give the average.
+tran 0.1n 0.6u
+meas tran idda avg i(vdda) from=0.3u to=0.6u
 let idd_ua = -idda*1e6
 echo "idd_ua = $&idd_ua"
 .endc

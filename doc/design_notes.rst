@@ -64,6 +64,87 @@ OTA and common-mode feedback
   length (four times the area, the same W/L) were tried: ota_loop at
   ss_cold then read 32 to 47 deg of phase margin, so they were not kept.
 
+* **Common-mode servo.** A five-transistor servo (NMOS pair 10u/3u, PMOS
+  loads 16u/2u in weak inversion, tail from half the OTA's bias diode, 8.4 uA
+  at tt in the first integrator) integrates cmfb - vbcm onto 1.5 pF once
+  BIAS_OK rises. Over 30 seeds at tt its offset has 1.16 mV sigma in an
+  operating point, and it slews 1.3 V/us at ss_cold.
+* **Servo offset from the pair's output conductance.** The halo NMOS pair's
+  output conductance turned the 50 to 80 mV between its drains into 1.6 to
+  2.3 mV of offset. Cascodes cut that to 0.2 to 0.6 mV but cut the pair off
+  above about vdd - 0.45 V, where the OTA's control voltage sits, and the
+  second integrator ended 143 mV off at tt. The cascodes were taken out and
+  the loads moved to weak inversion.
+* **Servo floated with its own output.** With cmfb at a rail the servo's
+  nodes floated and cmfb_rails' operating point failed. The inverting input
+  now senses vbcm behind the output gate, so every node keeps a DC path
+  while trim is low.
+* **Servo followed cmfb to the rail.** In cmfb_rails, with trim high from
+  time zero, the servo dragged vbcm to ground and left 272 mV after 20
+  cycles at ss_cold. trim now stays low for six cycles, as BIAS_OK does. The
+  old bench converged only by the transient fallback because the flying
+  capacitors floated with p1 low at time zero; p1 now starts high.
+* **Reset capacitors did not settle at ss_cold.** Through four 13 kOhm gates
+  in series, with the outputs 0.37 V apart per side, the unequal remainders
+  moved the common mode by about 12 mV in reset. The reset capacitors now
+  have their own gates on rst-gated phases.
+* **Charge injection on cmfb.** The 4u/8u CMFB gates put the common mode
+  6 mV lower in p1 than in p2 at tt. Half-size dummies on cmfb fixed it.
+* **Servo too slow at ss_cold.** With a quarter of the bias diode as tail
+  (0.7 V/us), the first integrator was 42 mV off at VALID in int_reset at
+  ss_cold. A tail of half the diode gives 4.2 mV.
+* **Opposite-rail release.** With vbcm held at 0 V in power-down, the
+  operating point of the integrators did not converge and the transient
+  fallback left vbcm at the supply. The case is therefore a power-up with
+  PD low from zero (uic), where vbcm starts at ground, in bench cm_wake.
+* **Second cut of the first OTA.** The first OTA is chopped at fs/2. The
+  input chopper and the chopper after the first stage are NMOS switches
+  (20u/0.13u, 49 and 151 Ohm at ss_cold), with only the pair's drains and
+  the first-stage loads on the chopped node (0.23 to 0.34 V), so the switch
+  pole sits near 40 ps against the 120 ps limit. The replica is 1/4 scale
+  and its current is switched off once the servo takes vbcm. With the bias
+  block's own current, ota_loop reads 58.3 to 70.8 deg of margin over the
+  corners, loads and both chopper states (ff_hot at 1.5 pF the worst), and
+  ota_psrr 54.7 dB at the worst of 30 seeds.
+* **Four-copy loop deck lost its operating point at ss_cold.** ngspice then
+  ran .ac on a dead OTA and the loop read -1. Nodesets fixed it, and
+  bench/ota_loop.py rejects a loop whose phase at 10 Hz lies more than 90 deg
+  from zero.
+* **PSRR guard never tripped.** Vectors made with ``let`` in the operating
+  point's plot are not seen from the .ac plot, and an ``if`` on a missing
+  vector is false. The guard now reads the op plot's vectors by name.
+* **Common-mode loop led past +180 deg.** With second-stage loads four times
+  larger, the 0.2 pF bypass of the second stage's common-mode diode no
+  longer held it stiff, and the half-bias copy's common-mode loop phase rose
+  to +211 to +227 deg at its last crossing. Larger bypass capacitors (16 um
+  square) made every crossing lag. The same case led to the rule in
+  ota_loop.py that a leading crossing is measured from +180 deg.
+* **Replica trim depends on finger count.** The replica's feed-forward
+  device at 104u in 13 fingers and at 100u in 10 fingers differ by 12 mV in
+  vbcm, so the finger count is part of the trim.
+* **Phase-2 OTA noise over budget (open, three attempts).** The in-band
+  noise besides quantization and kT/C must stay at 8 uV at ff_hot.
+
+  - Attempt 1 (first cut): first-stage loads of four times the area for
+    flicker. The phase margin at ss_cold fell to 32 deg, so they were not
+    kept.
+  - Attempt 2: the chopper. In-band flicker fell from 13.7 uV to about
+    1 uV at ff_hot (estimate from .noise).
+  - Attempt 3: a larger Cm1 (4.1 pF), 410 uA of tail, a 240 um pair and
+    four times larger second-stage loads. The OTA's noise across Cs1's
+    plates fell by 24% in a deck of the first integrator in phase 2, but a
+    band split showed most of what remains between 150 MHz and 600 MHz and
+    above, from the second stage, where Cm1 and gm_1 no longer reach. Quieter
+    second-stage loads share their gate with the output PMOS, so a lower
+    gm/Id raises the output device's saturation voltage, which the swing
+    cannot spare. Closing it needs another bias scheme for the second stage.
+* **Power-down current over 2 uA.** With the second cut of the OTA and the
+  larger clock drivers, pd_current read 2.12 uA at ff_hot. A split of the
+  supply by block in an operating point at ff_hot gave 0.53 uA for the bias
+  block, almost all through its eight K devices, whose drains sat at vdd in
+  power-down. A switch between vbp and those drains, opened in power-down,
+  brought the bias block to 0.07 uA and the total to 1.65 uA.
+
 Comparator, clock generator and bias
 ------------------------------------
 
@@ -76,6 +157,36 @@ Comparator, clock generator and bias
 * **False BIAS_OK during start-up.** The current detector also trips while
   vbn lags vbp early in the start-up. Its output must now hold for a timer of
   about 0.25 us before BIAS_OK rises, and bias_ramp counts one rising edge.
+
+* **Chopper flip-flop had no operating point.** The chopper phase is a
+  toggle flip-flop of transmission gates and NOR gates. With reset low at
+  time zero, clockgen_timing's operating point failed at ss_cold ("timestep
+  too small" in the transient fallback), because both latches are bistable.
+  The bench now holds reset high for the first 20 ns, as the sequencer does
+  at power-up. Benches that start from zero (uic) are not affected.
+* **Delayed-phase spread (open).** The bottom-plate phases must open 0.3
+  to 0.5 ns after the early ones at every corner, a window of 1.67 to 1.
+  The first cut gave 0.29 ns at ff_hot and 0.67 ns at ss_cold. We measured
+  each stage of the delay path at ss_cold and ff_hot:
+
+  - Attempt 1: a lightly loaded first stage after the RC node, a 10 kOhm
+    rppd resistor and the same number of inverters in the early and the
+    delayed paths. The slow-ramp stage alone spread 2.9 to 1 (0.44 ns at
+    ss_cold, 0.15 ns at ff_hot), so the delay spread 1.93 to 1.
+  - Attempt 2: a salicided poly resistor (rsil, +3100 ppm/K), whose
+    resistance falls at -20 C where the gates are slow. The RC stage then
+    spread only 1.15 to 1 and each path 1.6 to 1 between ss_cold and
+    ff_hot, but the phase-1 path was 0.08 ns slower than the phase-2 path.
+  - Attempt 3: equal gate sizes in both delay cells and resistor lengths
+    trimmed per path (280 and 298 um). clockgen_timing then reads 0.311 ns
+    at ff_hot, 0.37 ns at tt and 0.49 ns at ss_cold, but 0.58 ns at ss_hot,
+    where the resistor is 35% above typical.
+
+  The MIM capacitor's corners alone spread 1.22 to 1, and the threshold
+  stage's delay per unit of RC spread 1.35 to 1 between ss_cold and
+  ff_hot, which leaves almost nothing of the window for the resistor. The
+  third attempt is kept: clock_delay is met at every corner and
+  clock_delay_max is missed at ss_hot.
 
 Integrators and whole circuit
 -----------------------------
@@ -167,6 +278,52 @@ Model bench
   ss_hot with 72.23 dB while bin 61 gave 71.88 dB. The specification holds
   every in-band tone to 72 dB, so ``sndr_db`` is the lowest of bins 61, 103
   and 151.
+
+* **Phase 2 estimated across Cs1's plates.** The bench now runs one .noise
+  of the first integrator held in phase 2, with its own switches, CMFB and
+  the second integrator's input switches, across Cs1's plates from the band
+  edge to 10 GHz, and splits it by device group. With the landed OTA this
+  deck reads 116 uV across the plates at tt, against the 94 uV of the
+  review's deck, which is not in the repository, so the two could not be
+  reconciled.
+* **Operating point of the phase-2 deck.** With 100 MOhm DC paths the input
+  pair's gate leakage moved y1 by 0.15 V differential. With 10 MOhm the
+  operating point fell back to a transient one in a wrong state. 1 MOhm
+  paths, a common-mode source of gain 100 through 1 MOhm and rshunt of
+  1e12 fixed it, with the same noise integral (143.3 uV either way), and the
+  bench now refuses the transient fallback.
+* **OTA deck's common mode.** Through 1 GOhm the gate leakage of the
+  common-mode devices put the output common mode at 0.69 V at ff_hot and
+  0.43 V at ss_cold. The stand-in now drives through 1 MOhm, which moves the
+  loop gain at 100 kHz by 0.3%.
+* **Chopped-flicker weights.** With the square wave's raw coefficients
+  (4/(pi k))^2 the folded weights add up to 2, so white noise would double.
+  Each harmonic is weighted by its power, split over its two sidebands, and a
+  unit test holds the sum to 1.
+* **Model SNDR fell to 66.2 dB at tt with the measured settling error.** A
+  per-decision charge offset entered as a fraction of the step and became a
+  nonlinearity. The table now holds absolute shortfalls, and the model takes
+  the mean of rising and falling steps, printing their difference, which
+  acts as a second harmonic otherwise (68.9 dB at ss_hot).
+* **Step start read inside the switching kick.** With the settled value
+  taken from the ideal step and a long phase's static gain, int1_settle
+  read 23.9 ns and step errors of 0.60 to 0.63% at tt, in every second
+  cycle. y1 was flat within 3 uV over the 200 ns long phase and the virtual
+  grounds had settled within 0.16 mV, so the integrator was not at fault.
+  The bench read each step's start at the rise of p2, when y1 still carries
+  the kick of the opening phase-1 switches and of Cs joining the virtual
+  ground, about 0.47% of the level at tt (0.19% at ss_cold) toward zero.
+  The steps that start from a large level, which are also those where d
+  changes, read short. The start is now read at the clock's falling edge,
+  before any switch moves, and a unit test with a synthetic kick catches
+  the old reading.
+* **Chopper flip moves y1 a little.** The chopper's toggle at the start of
+  phase 1 moves y1 by -0.69 mV at 380 mV and -0.33 mV near zero at tt. It is
+  counted in step_error_pct (0.19% at tt).
+* **int1_settle's g read 1.77e-3.** The value at the end of phase 2 carries
+  an offset whenever the decision changes. The fit now uses what y1 keeps by
+  the next phase 2 and one offset per decision, which gives 1.637e-3 at tt,
+  in line with the model bench.
 
 Build and CI
 ------------

@@ -136,3 +136,164 @@ run that covers the finding, or the part that is not built yet and stands in
      - BIAS_OK also needs a supply-level detector, gated off in power-down.
      - ``bias_ramp`` (slow ramp, project rows). VALID in a slow whole-circuit
        ramp is not run yet (pending).
+
+Second and third rounds
+-----------------------
+
+After the first whole circuit ran, its netlists, benches and waveforms were
+read again and its own benches re-run on the schematic (R14 to R26). The
+second cut of the first OTA (chopper, quieter stages, a servo for the
+common-mode set point) was then given with the specification to a reviewer
+who had no part in it (R27 to R31). Each finding names the failing case
+measured on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The model bench probed the voltage across Ci1 and scaled it by beta.
+       In an integrator deck (Cs 1 pF, Ci 2 pF, Cp 0.8 pF) the bench's
+       formula gave 172 uV where the virtual ground carried 363 uV.
+     - high
+     - Phase 2 is one .noise across Cs1's plates, the charge that Cs1 takes
+       away when it opens.
+     - Model bench at every corner, ``model.other_noise_uv`` at ff_hot
+       (project row ``other_noise``), unit tests of the referral on a
+       written table.
+   * - R15
+     - One noise seed judged the SNDR row: bin 61 at tt read 71.74 to
+       73.07 dB over eight seeds.
+     - high
+     - The mean noise power of 16 fixed seeds (tone phase and noise) at each
+       of bins 61, 103 and 151 is judged, the spread printed.
+     - ``model.sndr_db`` (locked row ``sndr``) and a unit test of the seed
+       mean.
+   * - R16
+     - In-band flicker of the first OTA was 12.9 uV at tt, 54% from the
+       first-stage loads and 44% from the input pair. Larger devices cost
+       20 to 30 deg of phase margin.
+     - high
+     - The first OTA is chopped at fs/2 around its first stage.
+     - Model bench (chopped-flicker estimate per device group) and
+       ``other_noise``.
+   * - R17
+     - The replica's diode put vbcm at vdd - Vsg while the outputs sat at
+       VCM: -26, -21 and +26 mV of output common mode at ss_cold, ss_hot and
+       ff_hot.
+     - high
+     - A servo integrates cmfb - vbcm into a decoupled vbcm. The replica
+       sets only its start value.
+     - ``modulator.cm_error_mv`` (locked row ``wake_cm``), ``cmfb_rails``
+       and ``int_reset`` (project rows).
+   * - R18
+     - The OTA benches ran from ideal 20 and 10 uA sources. With the bias
+       block, ota_pm at ff_hot and 1.5 pF fell from 59.0 to 52.7 deg and
+       GBW at ss_cold from 168 to 131 MHz.
+     - high
+     - ota_loop, ota_psrr, cmfb_rails and the model's OTA deck take their
+       current from satdsm_bias.
+     - ``ota_pm``, ``ota_cm_pm``, ``ota_psrr`` (locked rows).
+   * - R19
+     - The margin formula wrapped the phase, so a loop at -235 deg at unity
+       gain read 55 deg.
+     - high, latent
+     - Margin is 180 deg plus the unwrapped phase at every 0 dB crossing.
+       A margin at or under zero fails.
+     - ``ota_loop`` and unit tests with a stable and an unstable loop.
+   * - R20
+     - int1_settle took the end of phase 2 as the settled value, so a 1%
+       tail of 50 ns read as settled at 11.4 ns.
+     - medium
+     - Settled value from the ideal step and the measured static gain,
+       step rows as the largest error after 20 ns.
+     - ``int1_settle`` rows and unit tests with a slow tail and a ringing
+       step.
+   * - R21
+     - At ss_cold the CMFB gates were 45 to 79 kOhm and the Ci output
+       switches 1.1 to 1.7 kOhm. Two size comments were false (input gate
+       1.26 kOhm at 0.55 V, virtual-ground switch 947 Ohm at 0.45 V).
+     - high
+     - CMFB gates widened, Ci output switches 80 um, input and reference
+       gates 64 um (980 Ohm at most), phase-2 virtual-ground switches 20 um
+       (473 Ohm at 0.45 V), comments made true.
+     - ``int1_settle`` at ss_cold with the common mode at VCM,
+       ``cmfb_rails``.
+   * - R22
+     - At ss_hot and 0.37 V per side the output stage left saturation and
+       the gain at the swing edge was 55 dB.
+     - medium
+     - Lower current density in the output stage.
+     - Model bench's edge gain at every corner.
+   * - R23
+     - The 1/10 replica alone gave 4.45 mV sigma of output common mode over
+       30 seeds at tt.
+     - medium
+     - 1/4 replica, and the servo removes its offset after the start.
+     - Project row of the output common mode over 30 seeds at tt.
+   * - R24
+     - The model's settling error was one constant from an .ac fit, and its
+       gain error used 1 + b = 1.5 where the measured 1/beta was 1.91.
+     - medium
+     - The model takes its settling error against step size from the int1
+       transient at its corner and the measured feedback factor.
+     - ``agreement`` (locked row) and the model bench's printed
+       parameters.
+   * - R25
+     - At ss_cold the y1 common mode still rose after VALID (0.49 V at
+       1.2 us, 0.52 V at 1.8 us).
+     - medium
+     - The servo settles the set point during reset.
+     - ``wake_cm`` at ss_cold.
+   * - R26
+     - CI took 222 to 369 minutes of CPU, whole-circuit runs stopped with
+       "timestep too small" and ran again.
+     - medium
+     - Block benches simulate only the cycles that their figures read, the
+       whole-circuit deck gives PD a pad capacitance.
+     - CPU time of each bench in the README.
+   * - R27
+     - Across Cs1's plates the first OTA gave 106 uV rms at ff_hot: second
+       stage PMOS loads 38%, input pair 28%, second stage NMOS 17%, so a
+       larger Cm1 reaches only the first stage's share. The bench also
+       added a full 2kT/Cs1 for phase 2 where the switches give 68 uV.
+     - high
+     - The second stage's loads made quiet first. Phase 2 split into the
+       switches' share (kT/C) and the OTA's share (other noise).
+     - Model bench's per-group split at every corner, ``other_noise``.
+   * - R28
+     - A 1/4 replica, a larger Cm1 and the servo would have taken power
+       past the budget.
+     - medium
+     - Current only where the per-device noise shows a gain. First OTA at
+       most 2.6 mA with replica, servo and chopper drivers.
+     - ``power`` (locked row).
+   * - R29
+     - A chopper after the first stage adds a pole at a high-impedance
+       node, and a tap left on its chopped side turns the nested Miller
+       loop positive in one chopper state.
+     - high
+     - Only the pair's drains and the first-stage loads on the chopped
+       side, the switch pole above 10 times the GBW at ss_cold.
+     - ``ota_pm`` and ``ota_cm_pm`` in both chopper states at every corner
+       and load.
+   * - R30
+     - A servo that holds a replica's drain at VCM still leaves its own
+       offset and the replica's mismatch, up to about 17 mV.
+     - medium
+     - The common-mode loop gets gain through the servo on cmfb - vbcm.
+     - Project rows of the output common mode at +/- 0.37 V per side and
+       over 30 seeds.
+   * - R31
+     - vbcm is pulled to a rail in power-down, so the reset refresh starts
+       0.58 V off at ss_cold.
+     - medium
+     - The replica sets vbcm while the bias starts, the servo trims it
+       through the 20 reset cycles.
+     - ``wake_valid``, ``wake_cm`` and a project row of a release with
+       vbcm started at the opposite rail.

@@ -16,11 +16,11 @@ def blackman_harris(points):
             - 0.01168 * numpy.cos(3 * phase))
 
 
-def sndr_db(samples, tone_bin, band_bin, lobe=4, skip=5):
-    """SNDR of a record with a tone at tone_bin, noise and distortion up to band_bin.
+def sndr_parts(samples, tone_bin, band_bin, lobe=4, skip=5):
+    """Signal and noise-plus-distortion power of a record with a tone at tone_bin.
 
-    The tone takes tone_bin +/- lobe, the window's main lobe. Bins below skip carry
-    the DC lobe and are left out of both sums.
+    The tone takes tone_bin +/- lobe, the window's main lobe, and the noise sum runs up
+    to band_bin. Bins below skip carry the DC lobe and are left out of both sums.
     """
     samples = numpy.asarray(samples, dtype=float)
     points = len(samples)
@@ -38,7 +38,30 @@ def sndr_db(samples, tone_bin, band_bin, lobe=4, skip=5):
     noise = power[skip:band_bin + 1].sum() - signal
     if signal <= 0 or noise <= 0:
         raise AnalysisError("empty signal or noise sum")
+    return float(signal), float(noise)
+
+
+def sndr_db(samples, tone_bin, band_bin, lobe=4, skip=5):
+    """SNDR in dB of one record, see sndr_parts."""
+    signal, noise = sndr_parts(samples, tone_bin, band_bin, lobe, skip)
     return 10.0 * math.log10(signal / noise)
+
+
+def seed_mean_db(parts):
+    """SNDR of the mean noise power over records of one tone, with the lowest and highest record.
+
+    parts holds (signal, noise) of each record. The signal power is averaged as well,
+    which leaves it unchanged when every record carries the same tone.
+    """
+    parts = list(parts)
+    if len(parts) < 2:
+        raise AnalysisError("a seed mean needs at least two records")
+    for signal, noise in parts:
+        if not (math.isfinite(signal) and math.isfinite(noise)) or signal <= 0 or noise <= 0:
+            raise AnalysisError("a record has no signal or no noise")
+    mean = 10.0 * math.log10(sum(signal for signal, _ in parts) / sum(noise for _, noise in parts))
+    each = [10.0 * math.log10(signal / noise) for signal, noise in parts]
+    return mean, min(each), max(each)
 
 
 def worst(figures):
@@ -157,31 +180,6 @@ def crossover(frequency, gain, reference):
     return unity, margin
 
 
-def settling_error(unity, margin_deg, window):
-    """Linear settling error after window seconds of a two-pole loop with this crossing and margin."""
-    if unity <= 0 or not 0 < margin_deg < 90:
-        raise AnalysisError(f"no two-pole fit for a margin of {margin_deg:.1f} deg")
-
-    def margin_of(damping):
-        root = math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)
-        return math.degrees(math.atan2(2 * damping, root))
-
-    low, high = 1e-4, 10.0
-    for _ in range(100):
-        middle = (low + high) / 2
-        if margin_of(middle) < margin_deg:
-            low = middle
-        else:
-            high = middle
-    damping = (low + high) / 2
-    natural = 2 * math.pi * unity / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)
-    if damping < 1:
-        return math.exp(-damping * natural * window) / math.sqrt(1 - damping ** 2)
-    root = math.sqrt(damping ** 2 - 1)
-    fast, slow = natural * (damping + root), natural * (damping - root)
-    return (fast * math.exp(-slow * window) - slow * math.exp(-fast * window)) / (fast - slow)
-
-
 # NOISE
 def integrate(frequency, density, low, high):
     """Integral of a power density from low to high on a log sweep."""
@@ -193,19 +191,206 @@ def integrate(frequency, density, low, high):
     return float(numpy.trapezoid(values, points))
 
 
-def fit_flicker(frequency, density, low, high):
-    """White level and 1/f coefficient of a power density between low and high.
+# PER-DEVICE NOISE
+OTA_GROUPS = (
+    ("xin", "input_pair"),
+    ("xl1", "first_loads"),
+    ("xm2", "second_stage"),
+    ("xl2", "second_stage"),
+    ("xm3", "output_stage"),
+    ("xmc", "output_stage"),
+    ("xmf", "output_stage"),
+    ("xch", "chopper"),
+    ("xr", "replica"),
+)
+GROUPS = ("input_pair", "first_loads", "second_stage", "output_stage", "chopper", "replica",
+          "switches", "rest")
+BEFORE_CHOPPER = ("input_pair", "first_loads", "chopper")
 
-    Least squares of density = white + coefficient / f, each point weighted by
-    its own level so that both ends count.
+
+def device_path(name):
+    """Instance path of an ngspice noise device, 'n.xint1.xota.xinp.nsg13_lv_pmos' -> xint1, xota, xinp."""
+    parts = name.lower().split(".")
+    if len(parts) < 3:
+        return ()
+    return tuple(parts[1:-1])
+
+
+def noise_group(name, ota=("xint1", "xota"), switches=("xint1",), amplifiers=("xservo",)):
+    """Group of a noise device: an OTA group by its name prefix, the switches, or the rest.
+
+    Every device of the integrator outside its OTA and its servo amplifier is a switch.
     """
-    inside = (frequency >= low) & (frequency <= high)
-    if inside.sum() < 4:
-        raise AnalysisError("too few noise points in band")
-    f, s = frequency[inside], density[inside]
-    design = numpy.column_stack((1.0 / s, 1.0 / (f * s)))
-    (white, coefficient), *_ = numpy.linalg.lstsq(design, numpy.ones_like(s), rcond=None)
-    return max(float(white), 0.0), max(float(coefficient), 0.0)
+    path = device_path(name)
+    if path[:len(ota)] == tuple(ota) and len(path) > len(ota):
+        local = path[len(ota)]
+        for prefix, group in OTA_GROUPS:
+            if local.startswith(prefix):
+                return group
+        return "rest"
+    if (switches and path[:len(switches)] == tuple(switches) and len(path) > len(switches)
+            and path[len(switches)] not in amplifiers):
+        return "switches"
+    return "rest"
+
+
+def read_noise_summary(path):
+    """Total and per-device power of an ngspice noise2 plot printed with 'print all'.
+
+    Each device is listed once on its own and once per source. The sources are summed,
+    because the bare entry of a PSP device repeats one of them. A device without
+    sources counts as one. The sum must match onoise_total.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise AnalysisError(f"cannot read {path}: {error}") from error
+    entries = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.lower().startswith("onoise_total"):
+            continue
+        name, equals, value = line.rpartition("=")
+        try:
+            entries[name.strip().lower()] = float(value)
+        except ValueError as error:
+            raise AnalysisError(f"{path}:{number}: {error}") from error
+        if not equals or not math.isfinite(entries[name.strip().lower()]):
+            raise AnalysisError(f"{path}:{number}: no value")
+    total = entries.pop("onoise_total", None)
+    if total is None or total <= 0:
+        raise AnalysisError(f"{path}: no onoise_total")
+    names = [name[len("onoise_total_"):] for name in entries if name.startswith("onoise_total_")]
+    values = {name: entries["onoise_total_" + name] for name in names}
+    listed = set(names)
+    owners = {name: [name[:index] for index, letter in enumerate(name) if letter == "_" and name[:index] in listed]
+              for name in names}
+    bases = {base for found in owners.values() for base in found}
+    devices = {}
+    for name, value in values.items():
+        if name in bases:
+            continue
+        device = max(owners[name], key=len) if owners[name] else name
+        devices[device] = devices.get(device, 0.0) + value ** 2
+    if not devices:
+        raise AnalysisError(f"{path}: no device entries")
+    summed = sum(devices.values())
+    if abs(math.sqrt(summed) / total - 1) > 0.01:
+        raise AnalysisError(f"{path}: devices sum to {math.sqrt(summed):.4g} V, total {total:.4g} V")
+    return total ** 2, devices
+
+
+def group_shares(devices, **grouping):
+    """Noise power of each group in GROUPS."""
+    shares = dict.fromkeys(GROUPS, 0.0)
+    for name, power in devices.items():
+        shares[noise_group(name, **grouping)] += power
+    return shares
+
+
+def phase2_split(devices, osr, **grouping):
+    """In-band rms of the switches and of everything else across Cs1, from the phase-2 summary.
+
+    The summary holds the noise across Cs1's plates from the band edge up. Sampling
+    spreads it evenly to fs/2, so its in-band part is the rms over sqrt(osr).
+    """
+    if osr <= 0:
+        raise AnalysisError("the oversampling ratio must be positive")
+    shares = group_shares(devices, **grouping)
+    switches = shares["switches"]
+    others = sum(power for group, power in shares.items() if group != "switches")
+    return math.sqrt(switches / osr), math.sqrt(others / osr), shares
+
+
+def read_noise_spectra(path):
+    """Noise densities of an ngspice ASCII rawfile with one real plot, by vector name.
+
+    A PSP device lists two flicker sources under one name, so vectors of equal name are
+    added in power.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise AnalysisError(f"cannot read {path}: {error}") from error
+    names, count, start = [], None, None
+    for index, line in enumerate(lines):
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "no. points":
+            try:
+                count = int(line.split(":", 1)[1])
+            except ValueError as error:
+                raise AnalysisError(f"{path}: {error}") from error
+        elif key == "variables":
+            position = index + 1
+            while position < len(lines) and lines[position].startswith((" ", "\t")) and ":" not in lines[position]:
+                fields = lines[position].split()
+                if len(fields) < 2:
+                    break
+                names.append(fields[1].lower())
+                position += 1
+        elif key == "values":
+            start = index + 1
+            break
+    if not names or count is None or start is None:
+        raise AnalysisError(f"{path}: not an ASCII rawfile")
+    fields = " ".join(lines[start:]).split()
+    width = len(names) + 1
+    if count < 2 or len(fields) != count * width:
+        raise AnalysisError(f"{path}: {len(fields)} values, expected {count * width}")
+    try:
+        table = numpy.array(fields, dtype=float).reshape(count, width)[:, 1:]
+    except ValueError as error:
+        raise AnalysisError(f"{path}: {error}") from error
+    if not numpy.all(numpy.isfinite(table)):
+        raise AnalysisError(f"{path}: a value is not finite")
+    data = {}
+    for index, name in enumerate(names):
+        if name in data and name != "frequency":
+            data[name] = numpy.sqrt(data[name] ** 2 + table[:, index] ** 2)
+        else:
+            data[name] = table[:, index]
+    return data
+
+
+def chopped_flicker(frequency, before, after, chop, band, low, harmonics=99):
+    """In-band power of the flicker of a chopped OTA, referred to its input.
+
+    before and after are one-sided power densities (V^2/Hz) of the devices before and
+    after the second chopper. The chopper moves before's density at each odd harmonic k
+    of chop into band, each side of the harmonic with a weight of (4/(pi k))^2 / 4, the
+    power of that line of a +/-1 square wave split over its two sidebands. after stays
+    in band as it is.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    power = integrate(frequency, numpy.asarray(after, dtype=float), low, band)
+    orders = [k for k in range(1, harmonics + 1, 2) if k * chop + band <= frequency[-1]]
+    if not orders:
+        raise AnalysisError(f"the sweep ends below the chopper frequency {chop:g} Hz")
+    for k in orders:
+        weight = (4 / (math.pi * k)) ** 2 / 4
+        power += weight * integrate(frequency, numpy.asarray(before, dtype=float),
+                                    k * chop - band, k * chop + band)
+    return power
+
+
+# SETTLING
+def settling_row(pairs, gain):
+    """Step size and the shortfall of rising and of falling steps of one size.
+
+    pairs holds (ideal, moved) of each step, both signs. The shortfall is how much
+    less than gain * ideal the step moved, in the step's own direction, averaged over
+    the steps of each sign. The size is the mean of |ideal|.
+    """
+    rise, fall, sizes = [], [], []
+    for ideal, moved in pairs:
+        if not (math.isfinite(ideal) and math.isfinite(moved)) or ideal == 0:
+            raise AnalysisError("a step is zero or not a number")
+        if ideal * moved <= 0:
+            raise AnalysisError(f"a step moved {moved:+.4g} against an ideal {ideal:+.4g}")
+        (rise if ideal > 0 else fall).append(math.copysign(1.0, ideal) * (gain * ideal - moved))
+        sizes.append(abs(ideal))
+    if not rise or not fall:
+        raise AnalysisError("a step size needs rising and falling steps")
+    return sum(sizes) / len(sizes), sum(rise) / len(rise), sum(fall) / len(fall)
 
 
 # RESONATOR

@@ -13,13 +13,13 @@ xseq VDDD VSS CLK PD bias_ok rst_int valid_seq satdsm_sequencer
 
 * CLOCK PHASES
 xclk VDDA VSS CLK PD rst_int d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
-+ cclk rst rstb satdsm_clockgen
++ cclk rst rstb ch chb satdsm_clockgen
 
 * INTEGRATORS
 xint1 VDDA VSS VINP VINN VREFP VREFN VCM vcmi y2p y2n y1p y1n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias1 PD satdsm_int1
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias1 PD bias_ok ch chb satdsm_int1
 xint2 VDDA VSS y1p y1n VREFP VREFN VCM vcmi y2p y2n
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias2 PD satdsm_int2
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias2 PD bias_ok satdsm_int2
 
 * QUANTIZER
 xcmp VDDA VSS y2p y2n cclk d db satdsm_comparator

@@ -27,18 +27,22 @@ xoffn vbn pd vss vss sg13_lv_nmos w=1u l=0.13u
 xmp1 vbp vbp vdd vdd sg13_lv_pmos w=8u l=2u
 xmp2 vbn vbp vdd vdd sg13_lv_pmos w=8u l=2u
 xmn1 vbn vbn vss vss sg13_lv_nmos w=8u l=4u
-xmn2a vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2b vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2c vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2d vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2e vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2f vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2g vbp vbn rs vss sg13_lv_nmos w=8u l=4u
-xmn2h vbp vbn rs vss sg13_lv_nmos w=8u l=4u
+* In power-down this switch takes vbp, pulled to vdd, off the K devices' drains,
+* which leaked 0.47 uA at ff, 1.32 V, 85 C with the full supply across them.
+xkon vbp pdb vbk vss sg13_lv_nmos w=4u l=0.13u
+xmn2a vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2b vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2c vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2d vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2e vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2f vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2g vbk vbn rs vss sg13_lv_nmos w=8u l=4u
+xmn2h vbk vbn rs vss sg13_lv_nmos w=8u l=4u
 xrs rs vss vss rppd w=1u l=49u                        ; 10 uA at tt
 cwvbp vbp vss 5f
 cwvbn vbn vss 5f
 cwrs rs vss 3f
+cwvbk vbk vss 3f
 
 * START-UP
 * su is high only while vbn is near ground. The weak pull-up draws tens of nA

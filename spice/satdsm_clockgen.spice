@@ -27,19 +27,30 @@ xpb m2 b m1 vdd sg13_lv_pmos w={wp} l=0.13u
 xpc y c m2 vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
-* RC delay cell for the bottom-plate phases. The poly resistor and MIM
-* capacitor set most of the delay, so it spreads less over corners than
-* an inverter chain would.
-.subckt satdsm_clockgen_rcdelay a y vdd vss
-xi1 a r vdd vss satdsm_clockgen_inv wn=2u wp=4u
-xr r rc vss rppd w=0.5u l=9u                               ; 5 kOhm
-xc rc vss cap_cmim w=6u l=6u                               ; 54 fF
-xi2 rc y vdd vss satdsm_clockgen_inv wn=2u wp=4u
-cwr r vss 1f
-cwrc rc vss 2f
+* transmission gate, on while n is high and p low
+.subckt satdsm_clockgen_tg a n p y vdd vss
+xn a n y vss sg13_lv_nmos w=0.5u l=0.13u
+xp a p y vdd sg13_lv_pmos w=1u l=0.13u
 .ends
 
-.subckt satdsm_clockgen vdd vss clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb cclk rsto rstob
+* RC delay cell for the bottom-plate phases. The resistor and MIM capacitor
+* set most of the delay, so it spreads less over corners than an inverter
+* chain would. The output is inverted. The salicided poly resistor's positive
+* temperature coefficient offsets the slow gates at -20 C.
+.subckt satdsm_clockgen_rcdelay a y vdd vss length=300u wn2=1u wp2=2u wn3=3u wp3=6u
+xi1 a r vdd vss satdsm_clockgen_inv wn=2u wp=4u
+xr r rc vss rsil w=0.5u l={length}                         ; 3.9 to 4.2 kOhm at tt
+xc rc vss cap_cmim w=6u l=6u                               ; 54 fF
+* The first stage after the ramp drives only the second, so it switches
+* within the ramp rather than behind it.
+xi2 rc s vdd vss satdsm_clockgen_inv wn={wn2} wp={wp2}
+xi3 s y vdd vss satdsm_clockgen_inv wn={wn3} wp={wp3}
+cwr r vss 1f
+cwrc rc vss 2f
+cws s vss 1f
+.ends
+
+.subckt satdsm_clockgen vdd vss clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb cclk rsto rstob ch chb
 
 * INPUT GATING
 * In power-down ckb0 is held high and x1, x2 low, so nothing past the
@@ -72,14 +83,14 @@ xa1 a0b a1 vdd vss satdsm_clockgen_inv wn=2.5u wp=5u
 xp1 a1 p1 vdd vss satdsm_clockgen_inv wn=6u wp=12u        ; 8 x 10u NMOS and wire, 200 fF
 xp1b p1 p1b vdd vss satdsm_clockgen_inv wn=1u wp=2u       ; small PMOS switches
 
-xd1 x1 d2 vdd vss satdsm_clockgen_rcdelay
+xd1 x1 d2 vdd vss satdsm_clockgen_rcdelay length=280u wn2=2u wp2=4u wn3=6u wp3=12u
+xp1d d2 p1d vdd vss satdsm_clockgen_inv wn=14u wp=28u     ; 4 gates of 64u and wire, 460 fF
 xd3 d2 d3 vdd vss satdsm_clockgen_inv wn=4u wp=8u
-xp1d d3 p1d vdd vss satdsm_clockgen_inv wn=14u wp=28u     ; 4 gates of 50u and wire, 380 fF
-xp1db d2 p1db vdd vss satdsm_clockgen_inv wn=10u wp=20u   ; same on the PMOS side
+xp1db d3 p1db vdd vss satdsm_clockgen_inv wn=10u wp=20u   ; same on the PMOS side
 
 * COMPARATOR CLOCK
 * cclk = p1 and p1d: it rises after p1d and falls with p1.
-xcc a1 d3 cc0 vdd vss satdsm_clockgen_nor2 wn=1u wp=4u
+xcc a1 d2 cc0 vdd vss satdsm_clockgen_nor2 wn=1u wp=4u
 xcc1 cc0 cc1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
 xcclk cc1 cclk vdd vss satdsm_clockgen_inv wn=3u wp=6u
 
@@ -91,24 +102,25 @@ xp2 b1 p2 vdd vss satdsm_clockgen_inv wn=3u wp=6u         ; small switches and w
 xp2b p2 p2b vdd vss satdsm_clockgen_inv wn=1u wp=2u
 * pi stays low in reset, so the sampling capacitors never dump onto the reset loop
 xc1 b0b r1 c1 vdd vss satdsm_clockgen_nand2 wn=3u wp=3u
-xpi c1 pi vdd vss satdsm_clockgen_inv wn=4u wp=8u         ; 4 x 10u NMOS virtual-ground switches
+xpi c1 pi vdd vss satdsm_clockgen_inv wn=8u wp=16u        ; 4 x 20u NMOS virtual-ground switches
 xpib pi pib vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
 
-xe1 x2 e2 vdd vss satdsm_clockgen_rcdelay
-xe3 e2 e3 vdd vss satdsm_clockgen_inv wn=0.7u wp=1.4u
-xp2d e3 p2d vdd vss satdsm_clockgen_inv wn=2u wp=4u
-xp2db e2 p2db vdd vss satdsm_clockgen_inv wn=3u wp=6u
+* The phase-2 cell is longer because its early path is slower.
+xe1 x2 e2 vdd vss satdsm_clockgen_rcdelay length=298u wn2=2u wp2=4u wn3=6u wp3=12u
+xp2d e2 p2d vdd vss satdsm_clockgen_inv wn=2u wp=4u
+xe3 e2 e3 vdd vss satdsm_clockgen_inv wn=2u wp=4u
+xp2db e3 p2db vdd vss satdsm_clockgen_inv wn=3u wp=6u
 
 * DAC SELECT
 * d only moves after cclk rises, when p2d, sp and sn are already low.
 xdb d db vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
-xnsp e2 d nsp vdd vss satdsm_clockgen_nand2 wn=2u wp=2u
+xnsp e3 d nsp vdd vss satdsm_clockgen_nand2 wn=2u wp=2u
 xf1p nsp f1p vdd vss satdsm_clockgen_inv wn=3u wp=6u
-xspb f1p spb vdd vss satdsm_clockgen_inv wn=10u wp=20u    ; 4 gates of 50u and wire
+xspb f1p spb vdd vss satdsm_clockgen_inv wn=10u wp=20u    ; 4 gates of 64u and wire
 xf2p f1p f2p vdd vss satdsm_clockgen_inv wn=3u wp=6u
 xsp f2p sp vdd vss satdsm_clockgen_inv wn=10u wp=20u
 
-xnsn e2 db nsn vdd vss satdsm_clockgen_nand2 wn=2u wp=2u
+xnsn e3 db nsn vdd vss satdsm_clockgen_nand2 wn=2u wp=2u
 xf1n nsn f1n vdd vss satdsm_clockgen_inv wn=3u wp=6u
 xsnb f1n snb vdd vss satdsm_clockgen_inv wn=10u wp=20u
 xf2n f1n f2n vdd vss satdsm_clockgen_inv wn=3u wp=6u
@@ -118,6 +130,27 @@ xsn f2n sn vdd vss satdsm_clockgen_inv wn=10u wp=20u
 xr1 rst r1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
 xrst r1 rsto vdd vss satdsm_clockgen_inv wn=3u wp=6u
 xrstb rsto rstob vdd vss satdsm_clockgen_inv wn=3u wp=6u
+
+* CHOPPER PHASE
+* A toggle flip-flop clocked by x1 rising, so the chopper flips at the start of
+* phase 1, after every phase-2 switch has opened. Reset clears it to ch = 0.
+xtc1 x1 tcb vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
+xtc2 tcb tc vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
+* master, open while tc is low
+xmin tfb tcb tc m vdd vss satdsm_clockgen_tg
+xmnor m rsto mb vdd vss satdsm_clockgen_nor2 wn=0.5u wp=2u
+xmfb mb mfb vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
+xmhold mfb tc tcb m vdd vss satdsm_clockgen_tg
+* slave, open while tc is high
+xsin mb tc tcb s vdd vss satdsm_clockgen_tg
+xsnor s rsto q vdd vss satdsm_clockgen_nor2 wn=0.5u wp=2u
+xsfb q tfb vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
+xshold tfb tcb tc s vdd vss satdsm_clockgen_tg
+* drivers, equal chains for both phases
+xch1 q ch1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
+xch2 ch1 ch vdd vss satdsm_clockgen_inv wn=4u wp=8u         ; input and first-stage chopper gates
+xchb1 tfb chb1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
+xchb2 chb1 chb vdd vss satdsm_clockgen_inv wn=4u wp=8u
 
 * WIRE LOADS
 cwx1 x1 vss 2f
@@ -137,4 +170,8 @@ cwl1 late1 vss 2f
 cwl2 late2 vss 2f
 cwa0b a0b vss 2f
 cwb0b b0b vss 2f
+cwm m vss 1f
+cws s vss 1f
+cwch ch vss 20f
+cwchb chb vss 20f
 .ends

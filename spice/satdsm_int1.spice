@@ -1,5 +1,5 @@
 .subckt satdsm_int1 vdd vss vinp vinn vrefp vrefn vcm vcmi y2p y2n outp outn
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias pd
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias pd trim ch chb
 
 * SAMPLING CAPACITORS
 * Bottom plate (MINUS, with its substrate parasitic) faces the driven side,
@@ -17,11 +17,13 @@ xrpn vrefn ap sn snb vdd vss satdsm_tgate
 xrnn vrefn an sp spb vdd vss satdsm_tgate
 xrnp vrefp an sn snb vdd vss satdsm_tgate
 
-* bottom-plate switches, under 500 Ohm up to 0.45 V at ss, 1.08 V, -20 C
+* bottom-plate switches
+* The phase-1 pair sits at vcmi (150 Ohm at ss_cold). The phase-2 pair sees the
+* virtual ground kicked up to 0.45 V, where 20 um is 475 Ohm at ss_cold.
 xbsp gp p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xbsn gn p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
-xvgp gp pi vgn vss sg13_lv_nmos w=10u l=0.13u ng=2
-xvgn gn pi vgp vss sg13_lv_nmos w=10u l=0.13u ng=2
+xvgp gp pi vgn vss sg13_lv_nmos w=20u l=0.13u ng=4
+xvgn gn pi vgp vss sg13_lv_nmos w=20u l=0.13u ng=4
 * In reset pi stays low and these hold the top plates, so the sampled charge never
 * reaches the reset loop.
 xrgp gp rst vcmi vss sg13_lv_nmos w=2u l=0.13u
@@ -40,14 +42,15 @@ cwcgn cgn vss 6f
 
 * Ci in operation
 * These switches sit inside the integrator's loop, in series with Ci. At 10 um the
-* first integrator rang for most of phase 2 at ss_cold; Ci times their resistance
-* must stay well under 1 ns.
+* first integrator rang for most of phase 2 at ss_cold. At the virtual ground 40 um
+* is 40 Ohm. At the output common mode the gate is weakest: 80 um each side is
+* 785 Ohm at 0.55 V at ss_cold, so Ci times R is 1.6 ns.
 xcgpo cgp rstb vgn vss sg13_lv_nmos w=40u l=0.13u ng=8
 xcgno cgn rstb vgp vss sg13_lv_nmos w=40u l=0.13u ng=8
-xcopn cop rstb outp vss sg13_lv_nmos w=40u l=0.13u ng=8
-xcopp cop rst outp vdd sg13_lv_pmos w=40u l=0.13u ng=8
-xconn con rstb outn vss sg13_lv_nmos w=40u l=0.13u ng=8
-xconp con rst outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xcopn cop rstb outp vss sg13_lv_nmos w=80u l=0.13u ng=16
+xcopp cop rst outp vdd sg13_lv_pmos w=80u l=0.13u ng=16
+xconn con rstb outn vss sg13_lv_nmos w=80u l=0.13u ng=16
+xconp con rst outn vdd sg13_lv_pmos w=80u l=0.13u ng=16
 
 * Ci precharged to vcm - vcmi in reset
 xcgpr cgp rst vcmi vss sg13_lv_nmos w=2u l=0.13u
@@ -142,7 +145,8 @@ xrcp2 rcp pi vgp vss sg13_lv_nmos w=1u l=0.13u
 xrcn2 rcn pi vgn vss sg13_lv_nmos w=1u l=0.13u
 
 * OTA AND CMFB
-xota vdd vss vgp vgn outp outn cmfb vbcm ibias pd satdsm_ota
+xota vdd vss vgp vgn outp outn cmfb vbcm ibias pd trim ch chb satdsm_ota
+xservo vdd vss cmfb vbcm ibias trim pd satdsm_cmservo
 xcmfb vdd vss outp outn vcm vbcm cmfb p1 p1b p2 p2b rst rstb satdsm_cmfb
 cwvgp vgp vss 10f
 cwvgn vgn vss 10f

@@ -1,5 +1,5 @@
 .subckt satdsm_int2 vdd vss vinp vinn vrefp vrefn vcm vcmi outp outn
-+ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias pd
++ p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb ibias pd trim
 
 * SAMPLING CAPACITORS
 * Bottom plate (MINUS, with its substrate parasitic) faces the driven side,
@@ -40,13 +40,14 @@ cwcgn cgn vss 6f
 
 * Ci in operation
 * These switches sit inside the integrator's loop, in series with Ci, and are sized
-* for the same time constant as in the first integrator with half its Ci.
+* for the same time constant as in the first integrator with half its Ci
+* (1.6 kOhm at 0.55 V at ss_cold on the output side).
 xcgpo cgp rstb vgn vss sg13_lv_nmos w=20u l=0.13u ng=4
 xcgno cgn rstb vgp vss sg13_lv_nmos w=20u l=0.13u ng=4
-xcopn cop rstb outp vss sg13_lv_nmos w=20u l=0.13u ng=4
-xcopp cop rst outp vdd sg13_lv_pmos w=20u l=0.13u ng=4
-xconn con rstb outn vss sg13_lv_nmos w=20u l=0.13u ng=4
-xconp con rst outn vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xcopn cop rstb outp vss sg13_lv_nmos w=40u l=0.13u ng=8
+xcopp cop rst outp vdd sg13_lv_pmos w=40u l=0.13u ng=8
+xconn con rstb outn vss sg13_lv_nmos w=40u l=0.13u ng=8
+xconp con rst outn vdd sg13_lv_pmos w=40u l=0.13u ng=8
 
 * Ci precharged to vcm - vcmi in reset
 xcgpr cgp rst vcmi vss sg13_lv_nmos w=2u l=0.13u
@@ -88,7 +89,9 @@ xfon2n lon p2 fon vss sg13_lv_nmos w=1u l=0.13u
 xfon2p lon p2b fon vdd sg13_lv_pmos w=2u l=0.13u
 
 * OTA AND CMFB
-xota vdd vss vgp vgn outp outn cmfb vbcm ibias pd satdsm_ota
+* The chopper is held in one state: ch low, chb high.
+xota vdd vss vgp vgn outp outn cmfb vbcm ibias pd trim vss vdd satdsm_ota
+xservo vdd vss cmfb vbcm ibias trim pd satdsm_cmservo
 xcmfb vdd vss outp outn vcm vbcm cmfb p1 p1b p2 p2b rst rstb satdsm_cmfb
 cwvgp vgp vss 10f
 cwvgn vgn vss 10f

@@ -45,6 +45,57 @@ class Settling(unittest.TestCase):
         self.assertLess(settle, 4e-9 * math.log(200) + 0.1e-9)
 
 
+class SettledValue(unittest.TestCase):
+    """Steps of 200 mV whose settled value comes from the ideal step, never the end of phase."""
+
+    def setUp(self):
+        self.time = grid(23e-9, 0.01e-9)
+        self.step = 0.2
+
+    def test_slow_tail(self):
+        # 99% with 2 ns and a 1% tail of 50 ns: 0.67% left at 20 ns, 0.63% at the end of phase
+        wave = [self.step * (1 - 0.99 * math.exp(-t / 2e-9) - 0.01 * math.exp(-t / 50e-9)) for t in self.time]
+        error = measure.largest_error(self.time, wave, 20e-9, self.time[-1], self.step, self.step)
+        self.assertAlmostEqual(error, 0.99 * math.exp(-10) + 0.01 * math.exp(-20 / 50), delta=1e-6)
+        settle, inside = measure.settle_within(self.time, wave, 0.0, self.time[-1], self.step, self.step, 0.005)
+        self.assertFalse(inside)
+        self.assertAlmostEqual(settle, 23e-9, delta=1e-12)
+
+    def test_ringing_through_zero_at_20_ns(self):
+        wave = [self.step * (1 + 0.01 * math.exp(-t / 100e-9) * math.sin(2 * math.pi * (t - 20e-9) / 4e-9))
+                for t in self.time]
+        self.assertAlmostEqual(measure.value_at(self.time, wave, 20e-9), self.step, delta=1e-9)
+        error = measure.largest_error(self.time, wave, 20e-9, self.time[-1], self.step, self.step)
+        self.assertAlmostEqual(error, 0.01 * math.exp(-21e-9 / 100e-9), delta=2e-4)
+        settle, inside = measure.settle_within(self.time, wave, 0.0, self.time[-1], self.step, self.step, 0.005)
+        self.assertFalse(inside)
+
+    def test_known_settling_time_both_signs(self):
+        for step in (0.2, -0.2):
+            wave = [step * (1 - math.exp(-t / 2e-9)) for t in self.time]
+            settle, inside = measure.settle_within(self.time, wave, 0.0, self.time[-1], step, step, 0.005)
+            self.assertTrue(inside)
+            self.assertAlmostEqual(settle, 2e-9 * math.log(200), delta=0.02e-9)
+
+    def test_static_gain_moves_the_band(self):
+        # settled 0.1% below the ideal step: against the ideal the band is never reached
+        wave = [0.999 * self.step * (1 - math.exp(-t / 2e-9)) for t in self.time]
+        settle, inside = measure.settle_within(self.time, wave, 0.0, self.time[-1], 0.999 * self.step,
+                                               0.999 * self.step, 0.0005)
+        self.assertTrue(inside)
+        settle, inside = measure.settle_within(self.time, wave, 0.0, self.time[-1], self.step, self.step, 0.0005)
+        self.assertFalse(inside)
+
+    def test_window_outside_or_zero_step_fails(self):
+        wave = [self.step] * len(self.time)
+        with self.assertRaises(MeasureError):
+            measure.largest_error(self.time, wave, 20e-9, 30e-9, self.step, self.step)
+        with self.assertRaises(MeasureError):
+            measure.largest_error(self.time, wave, 20e-9, 22e-9, self.step, 0.0)
+        with self.assertRaises(MeasureError):
+            measure.settle_within(self.time, wave, -1e-9, 22e-9, self.step, self.step, 0.005)
+
+
 class Edges(unittest.TestCase):
     def setUp(self):
         self.time = grid(190e-9, 0.05e-9)
@@ -194,12 +245,14 @@ if __name__ == "__main__":
 class ResonatorFit(unittest.TestCase):
     def test_known_coefficients_and_sign(self):
         import int1_settle
-        rows = [(y2, y1, 1.0) for y2, y1 in [(0.5, 0.01), (0.25, 0.02), (-0.5, -0.01), (-0.25, 0.0), (0.4, -0.02)]]
-        moves = [-1.6e-3 * y2 - 1e-4 * y1 + 2e-5 for y2, y1, _ in rows]
-        g, leak, offset = int1_settle.least_squares(rows, moves)
+        cases = [(0.5, 0.01, 1), (0.25, 0.02, 0), (-0.5, -0.01, 1), (-0.25, 0.0, 0), (0.4, -0.02, 1), (-0.4, 0.01, 0)]
+        rows = [(y2, y1, 0.0 if d else 1.0, 1.0 if d else 0.0) for y2, y1, d in cases]
+        moves = [-1.6e-3 * y2 - 1e-4 * y1 + (-2.4e-4 if d else 2.3e-4) for y2, y1, d in cases]
+        g, leak, low, high = int1_settle.least_squares(rows, moves)
         self.assertAlmostEqual(-g, 1.6e-3, delta=1e-8)
         self.assertAlmostEqual(-leak, 1e-4, delta=1e-8)
-        self.assertAlmostEqual(offset, 2e-5, delta=1e-10)
+        self.assertAlmostEqual(low, 2.3e-4, delta=1e-10)
+        self.assertAlmostEqual(high, -2.4e-4, delta=1e-10)
 
     def test_singular_fails(self):
         import int1_settle

@@ -7,20 +7,21 @@ differential full scale, from a 1.2 V supply (1.08 to 1.32 V, -20 to 85 C),
 with a power-down pin and a VALID flag after wake-up. The reference pair, the
 common-mode reference and the 20 MHz clock come from outside.
 
-This release is a first cut on transistors: every block is a hand-written
-SPICE subcircuit on the kit's sg13_lv devices and cap_cmim capacitors, the
-wake-up sequencer is SystemVerilog synthesised to the kit's standard cells, and
-nothing is drawn yet.
+This release is the second cut on transistors: the first OTA is chopped at
+fs/2 and its output common mode is held by a servo on the CMFB's set point.
+Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices
+and cap_cmim capacitors, the wake-up sequencer is SystemVerilog synthesised to
+the kit's standard cells, and nothing is drawn yet.
 
 ## Block diagram
 
 ```
   VINP/VINN --TG--+-- Cs1 1p --+                     +-- Cs2 0.5p --+
   VREFP/VREFN -TG-+            +--[ OTA ]-- y1 --TG--+              +--[ OTA ]-- y2 --> StrongARM --> SR --> DOUT
-                       Ci1 2p, SC CMFB, reset      VREFP/VREFN TG    Ci2 1p, SC CMFB, reset            |
+                       Ci1 2p, SC CMFB, servo      VREFP/VREFN TG    Ci2 1p, SC CMFB, servo            |
                   Cg: y2 -> first integrator (resonator g = 1.6e-3) <-------------------------+   D -> DAC select
   satdsm_bias: beta multiplier, start-up, VCMI, BIAS_OK (current and supply)   -> OTAs, CMFB
-  satdsm_clockgen: CLK, PD -> non-overlapping and delayed phases, comparator clock, DAC select
+  satdsm_clockgen: CLK, PD -> non-overlapping and delayed phases, comparator clock, DAC select, chopper phase
   satdsm_sequencer (standard cells): PD, BIAS_OK -> integrator reset release, VALID
 ```
 
@@ -28,8 +29,13 @@ The loop is Boser-Wooley with both integrator gains 0.5 and a local resonator
 g = 1.6e-3 from y2 into the first integrator, built as a T-network of 50 fF
 unit capacitors. The OTA is a fully differential three-stage amplifier with
 multipath nested Miller compensation and a feed-forward transconductance that
-cancels the right-half-plane zero; the second integrator runs the same cell at
-half bias current.
+cancels the right-half-plane zero. Its first stage is chopped at fs/2 (an
+input chopper and one at the first stage's loads), with the chopper phase
+toggling at the start of phase 1 and cleared in reset. The switched-capacitor
+CMFB sets out_cm - VCM = cmfb - vbcm, and a slow servo integrates cmfb - vbcm
+into vbcm once BIAS_OK has risen, while a 1/4 replica of the output stage sets
+vbcm's start value during the bias start-up. The second integrator runs the
+same cells at half bias current with its chopper held.
 
 | Block | Source |
 |---|---|
@@ -37,6 +43,7 @@ half bias current.
 | integrators | spice/satdsm_int1.spice, spice/satdsm_int2.spice |
 | OTA | spice/satdsm_ota.spice |
 | switched-capacitor CMFB | spice/satdsm_cmfb.spice |
+| common-mode servo | spice/satdsm_cmservo.spice |
 | transmission gate | spice/satdsm_tgate.spice |
 | comparator | spice/satdsm_comparator.spice |
 | clock generator | spice/satdsm_clockgen.spice |
@@ -62,7 +69,8 @@ half bias current.
 CLK high is phase 1 and CLK low phase 2. After PD falls, the bias starts,
 BIAS_OK rises once the bias current and the supply are both high enough,
 and the sequencer releases the integrators 20 cycles later and raises VALID
-4 cycles after that.
+4 cycles after that. While BIAS_OK is low the replica sets vbcm, after it the
+servo holds it.
 
 ## Results
 
