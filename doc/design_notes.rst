@@ -244,6 +244,15 @@ Integrators and whole circuit
   prints a note when it does, which can double or triple the bench's CPU
   time. With the 2 ns step, one trapezoidal run of two still stopped
   (ff_hot at 1.6 us).
+* **Whole-circuit runs still stop now and then.** With PD driven through
+  1 kOhm and no capacitance of its own, the first attempt at tt stopped with
+  "timestep too small" at node pd near 1.3 us. A pad capacitance on PD, a
+  100 Ohm driver and absolute tolerances of 10 uV and 0.1 nA let a 3.5 us
+  run through and cut its CPU time by about a third, but a later run of
+  all corners still stopped its first attempt at node clk (0.90 us at
+  ss_cold, 6.75 us at tt) and at node pd (0.83 us at ss_hot), where the Gear
+  attempt took over. CLK and the inputs now also carry a pad capacitance.
+  The stop points moved with every change, as before.
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
   Gear 31 to 33 minutes. Trapezoidal integration with twice the default
@@ -324,6 +333,23 @@ Model bench
   an offset whenever the decision changes. The fit now uses what y1 keeps by
   the next phase 2 and one offset per decision, which gives 1.637e-3 at tt,
   in line with the model bench.
+
+* **Most of each Icarus run was overhead.** Per-cycle automatic function
+  calls and a file write every cycle took most of the model's run time.
+  The loop is now written out in the clocked block and 64 bits go to a
+  line, which cuts the 52 model runs' CPU by about a third with identical
+  bits.
+* **Noise-summary parse.** Grouping the .noise entries by device compared
+  every name with every other one and took 6 s of Python. Each name's
+  prefixes are now looked up in a set, with the same device powers.
+* **Shorter reset in the resonator deck moved the ss_cold table.** Four
+  reset cycles and two resonator cycles per sign saved 75 s a corner but
+  moved the settling table at ss_cold by up to 0.37 mV, because the output
+  common mode is still 20 mV low 17 cycles after the clock starts there.
+  The eight reset cycles were kept.
+* **Several stops before one transient fire together.** In ngspice, ``stop
+  when time > X`` conditions set before one ``tran`` all fire at the first
+  one, so a run paused at several points needs one stop at a time.
 
 Build and CI
 ------------

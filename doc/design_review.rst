@@ -212,30 +212,34 @@ measured on the first cut.
      - medium
      - Settled value from the ideal step and the measured static gain,
        step rows as the largest error after 20 ns.
-     - ``int1_settle`` rows and unit tests with a slow tail and a ringing
-       step.
+     - ``int1_settle`` rows and unit tests with a slow tail, a ringing
+       step and a switching kick at the start of phase 2 (each step's start
+       is read at the clock's falling edge).
    * - R21
      - At ss_cold the CMFB gates were 45 to 79 kOhm and the Ci output
        switches 1.1 to 1.7 kOhm. Two size comments were false (input gate
        1.26 kOhm at 0.55 V, virtual-ground switch 947 Ohm at 0.45 V).
      - high
-     - CMFB gates widened, Ci output switches 80 um, input and reference
+     - CMFB gates 4u/8u, Ci output switches 80 um, input and reference
        gates 64 um (980 Ohm at most), phase-2 virtual-ground switches 20 um
        (473 Ohm at 0.45 V), comments made true.
-     - ``int1_settle`` at ss_cold with the common mode at VCM,
-       ``cmfb_rails``.
+     - ``int1_settle`` at every corner with the common mode at VCM,
+       ``cmfb_rails`` (project rows ``cmfb_from_rails`` and
+       ``cmfb_from_rails_high``).
    * - R22
      - At ss_hot and 0.37 V per side the output stage left saturation and
        the gain at the swing edge was 55 dB.
      - medium
      - Lower current density in the output stage.
-     - Model bench's edge gain at every corner.
+     - ``model.ota_gain_edge_db`` (project row ``ota_gain_edge``, at least
+       60 dB at every corner).
    * - R23
      - The 1/10 replica alone gave 4.45 mV sigma of output common mode over
        30 seeds at tt.
      - medium
      - 1/4 replica, and the servo removes its offset after the start.
-     - Project row of the output common mode over 30 seeds at tt.
+     - ``cm_swing.cm_error_mv`` over 30 seeds at tt (project row
+       ``cm_seeds``).
    * - R24
      - The model's settling error was one constant from an .ac fit, and its
        gain error used 1 + b = 1.5 where the measured 1/beta was 1.91.
@@ -287,13 +291,16 @@ measured on the first cut.
        offset and the replica's mismatch, up to about 17 mV.
      - medium
      - The common-mode loop gets gain through the servo on cmfb - vbcm.
-     - Project rows of the output common mode at +/- 0.37 V per side and
-       over 30 seeds.
+     - Project rows ``cm_swing`` (outputs held at +/- 0.37 V per side) and
+       ``cm_seeds`` (30 seeds at tt), and ``cm_step_settle`` and
+       ``cm_step_overshoot`` for the loop's transient with the real CMFB.
    * - R31
      - vbcm is pulled to a rail in power-down, so the reset refresh starts
        0.58 V off at ss_cold.
      - medium
      - The replica sets vbcm while the bias starts, the servo trims it
        through the 20 reset cycles.
-     - ``wake_valid``, ``wake_cm`` and a project row of a release with
-       vbcm started at the opposite rail.
+     - ``wake_valid``, ``wake_cm`` and ``cm_wake.cm1_error_mv`` (project row
+       ``cm_opposite_rail``, a power-up with PD low and vbcm from ground at
+       ss_cold, since vbcm held at ground in power-down gave no operating
+       point).

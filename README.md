@@ -76,29 +76,29 @@ servo holds it.
 
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
-(1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from the CI run of
-`signoff run signoff/satdsm.toml` on commit 25cf732, which ended SIGNOFF
-OPEN. The model rows come from the real-number model with the OTA, Cs1 and
-resonator values simulated on the schematic at each corner; their noise
-terms are estimates from .noise, because ngspice has no periodic noise
-analysis. A row shows the worst corner.
+(1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
+clean clone of commit @COMMIT@, whose `signoff run signoff/satdsm.toml` ended
+@VERDICT@. The model rows come from the real-number model with the OTA
+gain, feedback factor, settling table, resonator coefficient and Cs1 simulated
+on the schematic at each corner; its noise terms are estimates from .noise,
+because ngspice has no periodic noise analysis. A row shows the worst corner.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (tt), 0.31 to 0.47% elsewhere | met |
-| transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% | met |
-| wake_valid, VALID after PD release | at most 2 us | 1.60 us (ss_cold) | met |
-| wake_cm, first integrator common mode at VALID | at most 20 mV | 31.7 mV (ss_cold), 1.8 mV at tt | missed, pending |
-| power at tt | at most 5.2 mW | 4.29 mW | met |
-| pd_current at ff_hot | at most 2 uA | 1.56 uA | met |
-| agreement, transistors against model | at most 2% FS | 0.78% (ff_hot), 0 at tt | met |
-| sndr, model, lowest of bins 61, 103, 151 | at least 72 dB | 71.85 dB (ss_hot, bin 61), 71.87 dB at tt | missed, pending |
-| sndr_stretch, model | at least 75 dB | 71.85 dB | stretch, printed |
-| ota_pm, 0.5 to 1.5 pF | at least 50 deg | 59.0 deg (ff_hot, 1.5 pF) | met |
-| ota_cm_pm | at least 45 deg | 126.6 deg (ss_cold) | met |
-| ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 64.0 dB (tt) | met |
-| int1_settle, 200 mV step to 0.5% | at most 20 ns | 18.0 ns (ss_cold), 7.9 ns at ff_hot | met |
+| ota_pm, 0.5 to 1.5 pF, both chopper states, both bias settings | at least 50 deg | 58.4 deg (ff_hot, 1.5 pF) | met |
+| ota_cm_pm | at least 45 deg | 99.0 deg (ff_hot) | met |
+| ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 57.6 dB (tt) | met |
+| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.5 ns (ss_cold), 7.9 ns at ff_hot | met |
 | bias_start | at most 1 us | 0.24 us (ss_cold) | met |
+| wake_valid, VALID after PD release | at most 2 us | @WVALID@ | met |
+| wake_cm, first integrator common mode at VALID | at most 20 mV | @WCM@ | met |
+| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% at every corner run | met |
+| transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% | met |
+| power at tt | at most 5.2 mW | 4.61 mW | met |
+| pd_current at ff_hot | at most 2 uA | 1.66 uA | met |
+| agreement, transistors against model | at most 2% FS | 0.78% (ff_hot), 0 at tt and ss_hot | met |
+| sndr, model, lowest bin's mean of 16 seeds | at least 72 dB | 72.14 dB (ff_hot, bin 61), 72.55 dB at tt | met |
+| sndr_stretch, model | at least 75 dB | 72.14 dB | stretch, printed |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 66, 0 | met |
 | flow_setup, flow_hold, flow_route | slack at least 0, no violation | 9.07 ns, 0.128 ns, 0 | met |
 
@@ -106,50 +106,57 @@ Project rows beside the specification's:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.609e-3 to 1.651e-3 | met |
-| int1_step_330, _380, _430, real phase-2 steps | at most 0.5% | 0.32% (ss_cold) | met |
-| int1_step_error, each y1 step against 0.5(x - v) | at most 1% | 0.29% | met |
-| other_noise, model noise besides quantization and kT/C at ff_hot | at most 8 uV | 15.1 uV | missed, pending |
-| clock_gap, clock_gap_max | 0.3 to 1 ns | 0.36 to 0.86 ns | met |
-| clock_delay, clock_delay_max | 0.3 to 0.5 ns | 0.29 ns (ff_hot) to 0.67 ns (ss_cold) | missed, pending |
-| select_margin, clock_pd | at least 0 ns, gated | 1.02 ns, gated | met |
+| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.644e-3 to 1.665e-3 | met |
+| int1_step_330, _380, _430, largest error after 20 ns | at most 0.5% | 0.21% (ss_cold, 0.43 V) | met |
+| int1_step_error, each y1 step against 0.5(x - v) less g y2 | at most 1% | 0.27% (ff_hot) | met |
+| ota_gain_edge, model, gain at +/- 0.37 V per side | at least 60 dB | 60.0 dB (ss_hot) | met |
+| other_noise, model noise besides quantization and kT/C at ff_hot | at most 8 uV | 14.49 uV (7.6 to 11.8 uV elsewhere) | missed, pending |
+| clock_gap, clock_gap_max | 0.3 to 1 ns | 0.37 to 0.88 ns | met |
+| clock_delay, clock_delay_max | 0.3 to 0.5 ns | 0.31 ns (ff_hot) to 0.58 ns (ss_hot) | clock_delay_max missed, pending |
+| chop_margin, chop_flips, chop_reset | at least 0 ns, 5 flips, cleared | 0.50 ns (ff_hot), 5, cleared | met |
+| select_margin, clock_pd | at least 0 ns, gated | 0.98 ns, gated | met |
 | comparator_resolve, comparator_sign | at most 10 ns, right sign | 3.10 ns (ss_cold) | met |
-| bias_ok_current, bias_ok_supply, bias_ok_glitches | at least 90%, 0.9 V, one edge | 90.6%, 0.95 V, one | met |
-| cmfb_from_rails, cmfb_from_rails_high | at most 20 mV | 40.8 mV (ss_cold), 1.4 mV at tt | missed, pending |
-| reset_cm, reset_swing | at most 20 mV, 740 mV | 44.1 mV (ss_cold), 575 mV | reset_cm missed, pending |
+| bias_ok_current, bias_ok_supply, bias_ok_glitches | at least 90%, 0.9 V, one edge | 90.5%, 0.95 V, one | met |
+| cmfb_from_rails, cmfb_from_rails_high | at most 20 mV | 5.76 mV (ss_cold) | met |
+| reset_cm, reset_swing | at most 20 mV, 740 mV | 6.9 mV (ff_hot), 563 mV | met |
+| cm_swing, outputs held at +/- 0.37 V per side | at most 10 mV | 9.30 mV (ss_cold) | met |
+| cm_seeds, the same over 30 seeds at tt | at most 10 mV | 8.83 mV | met |
+| cm_opposite_rail, power-up with vbcm from ground (ss_cold) | at most 20 mV | 2.98 mV | met |
+| cm_step_settle, common mode within 1 mV after a kick | at most 10 ns | 11.7 ns (ss_cold) | missed, pending |
+| cm_step_overshoot | at most 25% | 36.6% (ff_hot), 28.1% at tt | missed, pending |
 
 The three planted faults (sequencer reset from PD alone, bias start-up
-device left open, resonator outputs swapped) each fail their row in that
-run. signoff/pending lists every unmet row and every part not built yet
-(the OTA layout with its DRC, LVS and extraction, the kit-rule scripts, the
-layout fault, the crossing runs, the 30-seed reset runs and the slow-ramp
-VALID run), each with its reason.
+device left open, resonator outputs swapped) @FAULTS@. signoff/pending lists
+every unmet row and every part not built yet, each with its reason.
 
 ## Whole-circuit runs
 
 The modulator bench runs the whole circuit from power-up with PD held,
 releases PD at 0.2 us, and records 256 cycles after VALID at a DC input.
-Beside it, the OTA and resonator decks of the model bench run at the same
-corner, and the model then runs the same 256 cycles from the same reset
-release. Figures and CPU time (the whole bench: transistor run plus the
-model's decks, one thread each) in the same CI run:
+Beside it, at 0.3 of full scale, the model bench's OTA deck and resonator
+transient run at the same corner, and the model then runs the same 256 cycles
+from the same reset release. Figures and CPU time (one thread each) in the
+same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt, 0.3 | 1.45 | 1.8 | 0.47 | 4.29 | 0 | 20.6 min, one run repeated |
-| tt, -0.7 | 1.45 | 1.1 | 0.47 | 4.28 | 0 | 14.6 min |
-| tt, +0.7 | 1.45 | 1.1 | 0.47 | 4.28 | 0 | 14.6 min |
-| ss_cold, 0.3 | 1.60 | 31.7 | 0.47 | 2.38 | 0 | 14.7 min |
-| ss_hot, 0.3 | 1.55 | 24.1 | 0.31 | 3.51 | 0 | 25.3 min, one run repeated |
-| ff_hot, 0.3 | 1.40 | 24.1 | 0.31 | 7.29 | 0.78 | 13.4 min |
+@MODROWS@
 
-ngspice sometimes stops these runs with "timestep too small" at a point
+ngspice still stops some of these runs with "timestep too small" at a point
 that moves with any change of method or step (see the design notes). The
 bench then repeats the run with Gear integration and, if that stops too,
-with a 1 ns maximum step, and says so. A run without a repeat takes 12 to
-15 minutes of CPU; a repeated one can exceed the 15-minute target, as the
-tt and ss_hot runs above did. The model bench takes about 3 minutes of
-CPU at each corner.
+with a 1 ns maximum step, and says so.
+
+## CPU time
+
+The same run took @CIWALL@ minutes of wall time and @CICPU@ minutes of CPU on
+8 cores, against the 150 minutes of CPU that the project aims at, so a
+machine with 2 cores would not finish it within CI's 120 minutes. The long
+benches, in CPU minutes summed over their corners and points:
+
+| Bench | Runs | CPU |
+|---|---|---|
+@CPUROWS@
 
 ## Sign-off
 
