@@ -77,8 +77,12 @@ servo holds it.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit @COMMIT@, whose `signoff run signoff/satdsm.toml` ended
-@VERDICT@. The model rows come from the real-number model with the OTA
+clean clone of commit ea11f01. Its `signoff run signoff/satdsm.toml` ended
+SIGNOFF FAIL only because the pending list of that commit was the previous
+release's: six of its rows now pass and two new rows failed. signoff/pending
+now lists exactly the four rows that failed in that run (other_noise,
+clock_delay_max, cm_step_settle, cm_step_overshoot); the circuits and benches
+are unchanged since. The model rows come from the real-number model with the OTA
 gain, feedback factor, settling table, resonator coefficient and Cs1 simulated
 on the schematic at each corner; its noise terms are estimates from .noise,
 because ngspice has no periodic noise analysis. A row shows the worst corner.
@@ -90,8 +94,8 @@ because ngspice has no periodic noise analysis. A row shows the worst corner.
 | ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 57.6 dB (tt) | met |
 | int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.5 ns (ss_cold), 7.9 ns at ff_hot | met |
 | bias_start | at most 1 us | 0.24 us (ss_cold) | met |
-| wake_valid, VALID after PD release | at most 2 us | @WVALID@ | met |
-| wake_cm, first integrator common mode at VALID | at most 20 mV | @WCM@ | met |
+| wake_valid, VALID after PD release | at most 2 us | 1.60 us (ss_cold) | met |
+| wake_cm, first integrator common mode at VALID | at most 20 mV | 6.59 mV (ff_hot), 3.47 mV at ss_cold | met |
 | function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% at every corner run | met |
 | transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% | met |
 | power at tt | at most 5.2 mW | 4.61 mW | met |
@@ -126,7 +130,7 @@ Project rows beside the specification's:
 | cm_step_overshoot | at most 25% | 36.6% (ff_hot), 28.1% at tt | missed, pending |
 
 The three planted faults (sequencer reset from PD alone, bias start-up
-device left open, resonator outputs swapped) @FAULTS@. signoff/pending lists
+device left open, resonator outputs swapped) each fail their row in that run (faults 3 of 3). signoff/pending lists
 every unmet row and every part not built yet, each with its reason.
 
 ## Whole-circuit runs
@@ -140,7 +144,12 @@ same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-@MODROWS@
+| tt, 0.3 | 1.45 | 4.78 | 0.47 | 4.61 | 0 | 32.9 min |
+| tt, -0.7 | 1.45 | 8.57 | 0.47 | 4.59 | not run | 26.2 min |
+| tt, +0.7 | 1.45 | 8.76 | 0.47 | 4.59 | not run | 26.8 min |
+| ss_cold, 0.3 | 1.60 | 3.47 | 0.47 | 2.49 | 0 | 61.3 min, two attempts stopped |
+| ss_hot, 0.3 | 1.55 | 1.80 | 0.47 | 3.79 | 0 | 46.0 min, one attempt stopped |
+| ff_hot, 0.3 | 1.40 | 6.59 | 0.47 | 7.97 | 0.78 | 31.6 min |
 
 ngspice still stops some of these runs with "timestep too small" at a point
 that moves with any change of method or step (see the design notes). The
@@ -149,14 +158,23 @@ with a 1 ns maximum step, and says so.
 
 ## CPU time
 
-The same run took @CIWALL@ minutes of wall time and @CICPU@ minutes of CPU on
-8 cores, against the 150 minutes of CPU that the project aims at, so a
+The same run took 72 minutes of wall time and 431 minutes of CPU on
+8 cores (the whole of `.ci/run`, measured by /usr/bin/time), against the 150 minutes of CPU that the project aims at, so a
 machine with 2 cores would not finish it within CI's 120 minutes. The long
 benches, in CPU minutes summed over their corners and points:
 
 | Bench | Runs | CPU |
 |---|---|---|
-@CPUROWS@
+| modulator | 6 | 225 |
+| int1_settle | 4 | about 37 |
+| model | 4 | 31 |
+| cm_swing (with 30 seeds) | 34 | about 32 |
+| int_reset | 4 | about 19 |
+| cm_wake | 1 | about 8 |
+
+The modulator and model figures are the benches' own cpu_s in that run. The
+others marked "about" come from single runs of each bench at one corner on
+the same machine while other work ran beside them.
 
 ## Sign-off
 
