@@ -251,8 +251,12 @@ Integrators and whole circuit
   run through and cut its CPU time by about a third, but a later run of
   all corners still stopped its first attempt at node clk (0.90 us at
   ss_cold, 6.75 us at tt) and at node pd (0.83 us at ss_hot), where the Gear
-  attempt took over. CLK and the inputs now also carry a pad capacitance.
-  The stop points moved with every change, as before.
+  attempt took over. CLK and the inputs now also carry a pad capacitance,
+  but in the clean-clone run the first two attempts at ss_cold still
+  stopped (node pd at 1.3 us, node vinp at 5.4 us) and the first at ss_hot
+  (node clk at 1.65 us), so those runs took 61 and 46 minutes of CPU. The
+  stop points moved with every change, as before (open, in the CPU-time row
+  of signoff/pending).
 * **Long-run CPU time.** At the corner header's reltol of 1e-4 the whole
   modulator run took several times the 15-minute target, and at 1e-3 with
   Gear 31 to 33 minutes. Trapezoidal integration with twice the default
