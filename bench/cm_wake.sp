@@ -52,7 +52,9 @@ cwd d 0 10f
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(vcm)
-tran 0.1n 1400n 0 0.5n uic
+* reltol 1e-3 against the header's 1e-4, which halves the run's CPU time
+option reltol=1e-3
+tran 0.1n 1400n 0 1n uic
 let cm1_wave = (v(y1p) + v(y1n))/2
 * where valid would rise, four cycles after reset
 meas tran cm1 avg cm1_wave from=1350n to=1400n

@@ -78,14 +78,21 @@ cwon outn 0 15f
 xlow vdd pd vcm trim p1 p1b p2 p2b rst rstb olp oln cmlow resetloop
 xhigh vdd pd vcm trim p1 p1b p2 p2b rst rstb ohp ohn cmhigh resetloop
 
+* The virtual grounds reach DC only through capacitors, and the OTA is open at DC,
+* so the operating point has no solution unless they and the outputs start at a
+* level. Without these ngspice fell back on a transient operating point.
 .ic v(cmlow)=0 v(cmhigh)={vdd}
++ v(xlow.vgp)=0.44 v(xlow.vgn)=0.44 v(xhigh.vgp)=0.44 v(xhigh.vgn)=0.44
++ v(olp)={vcm} v(oln)={vcm} v(ohp)={vcm} v(ohn)={vcm}
 
 .save v(olp) v(oln) v(ohp) v(ohn) v(vcm)
 
-.tran 0.1n 1u
+* the step is capped at 1 ns, since ngspice caps it at the print step otherwise
+.tran 0.1n 1u 0 1n
 
 .control
 set num_threads=1
+option reltol=1e-3
 run
 let cm_low_wave = (v(olp) + v(oln))/2 - v(vcm)
 let cm_high_wave = (v(ohp) + v(ohn))/2 - v(vcm)

@@ -54,7 +54,9 @@ cwd d 0 10f
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n) v(vcm)
-tran 0.1n 1400n 0 0.5n uic
+* reltol 1e-3 against the header's 1e-4, which halves the run's CPU time
+option reltol=1e-3
+tran 0.1n 1400n 0 1n uic
 let y1 = v(y1p) - v(y1n)
 let y2 = v(y2p) - v(y2n)
 let y1_size = abs(y1)

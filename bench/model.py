@@ -390,12 +390,14 @@ def step_settling(samples, steps, rows, g, offset, ota, edge):
     return table, max(end_errors)
 
 
-def characterise(run_dir, header, netlist, vdd, vref, kelvin, noise=True):
+def characterise(run_dir, header, netlist, vdd, vref, kelvin, noise=True, coarse=False):
     """Simulate the OTA, Cs1, phase-2 noise, resonator and step settling at this corner.
 
     Returns the printed figures and the model parameters, as keywords of
     agreement.bitstream, that follow from them. With noise=False the two noise decks
-    are skipped, and the noise figures and noise_rms are left out.
+    are skipped, and the noise figures and noise_rms are left out. With coarse=True the
+    resonator transient runs at reltol 1e-3 and a 1 ns maximum step, in about a third
+    of the CPU time.
     """
     quiet_header = header_without_cshunt(header, run_dir)
     vcm = float(environment("SIGNOFF_VCM"))
@@ -429,6 +431,8 @@ def characterise(run_dir, header, netlist, vdd, vref, kelvin, noise=True):
     timed = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+) uic$", rf"tran \1 {stop:.1f}n 0 \3 uic", text)
     if timed == text:
         raise BenchError("the resonator deck has no 'tran STEP STOP 0 MAXSTEP uic' line")
+    if coarse:
+        timed = re.sub(r"(?m)^tran (\S+) (\S+) 0 (\S+) uic$", r"option reltol=1e-3\ntran \1 \2 0 1n uic", timed)
     deck.write_text(timed)
     # The whole first integrator sometimes stops with "timestep too small" at a place that
     # moves with any change of step, so a stopped run is repeated once with a shorter one.

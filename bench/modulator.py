@@ -195,7 +195,7 @@ def main():
         try:
             characterised["figures"], characterised["parameters"] = model_bench.characterise(
                 model_dir, Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST")),
-                vdd, vref, float(environment("SIGNOFF_TEMP")) + 273.15, noise=False)
+                vdd, vref, float(environment("SIGNOFF_TEMP")) + 273.15, noise=False, coarse=True)
         except Exception as error:  # reported below, never taken as a pass
             characterised["error"] = error
 

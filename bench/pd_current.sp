@@ -33,7 +33,8 @@ set num_threads=1
 save i(vdda) v(clk)
 * The run starts from the power-down operating point, so six whole clock cycles
 * after the first few give the average.
-tran 0.1n 0.6u
+* the step is capped at 2 ns, since ngspice caps it at the print step otherwise
+tran 0.1n 0.6u 0 2n
 meas tran idda avg i(vdda) from=0.3u to=0.6u
 let idd_ua = -idda*1e6
 echo "idd_ua = $&idd_ua"

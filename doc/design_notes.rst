@@ -97,6 +97,24 @@ OTA and common-mode feedback
   operating point of the integrators did not converge and the transient
   fallback left vbcm at the supply. The case is therefore a power-up with
   PD low from zero (uic), where vbcm starts at ground, in bench cm_wake.
+* **Common-mode step read on a drifting level.** cm_step kicked the outputs
+  150 ns after its initial condition, with reset low from the start, and
+  read undershoot and settling against the level just before the kick. At
+  tt the common mode then still lay 36 mV above VCM and fell by 0.28 mV/ns
+  through the whole phase, so that drift read as a 28% undershoot (36.6% at
+  ff_hot) and 11.7 ns at ss_cold. Against a run without the kick the return
+  had no undershoot at tt and a 2.5 ns time constant. The bench now starts
+  like cm_swing (reset until 402 ns, the kick 450 ns later, 8 ns into
+  phase 1) and holds an unkicked copy of the same circuit in the same run,
+  so both share every time point, and reads the difference. Single runs
+  at each corner: settling 5.7 to 8.6 ns (ss_cold), undershoot 0 to 3.5%
+  (ff_hot). The new deck's operating point converges at every corner with
+  gmin stepping, where the old one fell back on a transient one at ss_cold.
+* **cmfb_rails operating point.** The virtual grounds of the reset loop
+  reach DC only through capacitors, and the OTA is open at DC, so the
+  operating point had no solution and ngspice fell back on a transient one
+  at every corner. Initial conditions on the virtual grounds (0.44 V) and
+  the outputs (VCM), beside the control node at each rail, give it one.
 * **Second cut of the first OTA.** The first OTA is chopped at fs/2. The
   input chopper and the chopper after the first stage are NMOS switches
   (20u/0.13u, 49 and 151 Ohm at ss_cold), with only the pair's drains and
@@ -267,6 +285,40 @@ Integrators and whole circuit
   where 2 ns passed, and the 2 ns step also made the whole run faster
   (ss_cold 9.3 minutes, 12 minutes of CPU with the model characterisation
   beside it).
+* **Block benches stepped at the print step.** ngspice caps the time step
+  at the print step when a transient gives no maximum step, so cm_swing,
+  cmfb_rails and pd_current stepped at 0.1 ns throughout (about 540 points
+  a clock cycle in cm_swing). A 1 or 2 ns cap, and reltol 1e-3 against the
+  header's 1e-4 in the long block benches (cm_swing, cmfb_rails, cm_wake,
+  int_reset, int1_settle, cm_step), cut their CPU time at tt to between a
+  quarter and a half (cm_swing 48 to 11 s a run, int1_settle 531 to 276 s,
+  int_reset 367 to 176 s, cm_wake 403 to 158 s, pd_current 201 to 87 s,
+  cmfb_rails 148 to 46 s). The figures moved by under 0.2 mV in cm_swing
+  and cmfb_rails and by under 0.02% of the step in int1_settle. reset_swing
+  moved from 392 to 555 mV at tt, because the first decisions after the
+  release follow a residue of a few microvolts and took another path; at
+  the other corners it reads 380 to 399 mV. The model bench's resonator
+  deck keeps the header's tolerance: at reltol 1e-3 its settling table moved
+  by 60 uV and the model's SNDR at tt by 0.12 dB, and the ff_hot SNDR has
+  only 0.14 dB in hand. The agreement run in the modulator bench, whose
+  figure moves in steps of 0.39% against a 2% limit, uses the coarser
+  setting (about a third of the CPU time).
+* **Whole-circuit CPU time (open).** The whole circuit has 967 MOS devices,
+  440 of them in the sequencer. Over the first 3 us at tt, device
+  evaluation took 348 s of the 392 s of analysis, at about 6 Newton
+  iterations for each of 4737 time points. Most of the 75 points of a clock
+  cycle come from steps that grow from 20 ps to 2 ns after each clock-phase
+  edge. Tried on that 3 us run, from 272 s of CPU: KLU stopped at 1.70 us
+  with the common-mode sense resistors beyond their vmax; trtol 30 stopped
+  at 1.55 us; chgtol 1e-13 took 164 s (with a 4 ns step) but moved the held
+  output common mode by 5 mV, and 1e-12 stopped; Gear took 33% longer;
+  abstol 1e-8 changed nothing; a 4 ns maximum step took 235 s (the 5 ns step
+  had stopped a power-up ramp at ss_cold before). None was kept. The same
+  run with the sequencer replaced by two sources took 43% less CPU, which
+  is what a co-simulated sequencer would save, but it would put ideal
+  bridges where the logic cells drive the clock generator and VALID, and
+  drop the logic's supply current from the power figure, so the sequencer
+  stays transistors.
 * **Reset bench measures.** ``meas ... par('...')`` inside .control found no
   vector, so int_reset gave no figure. The differences are now vectors made
   with ``let`` before the measures.
