@@ -313,12 +313,15 @@ Integrators and whole circuit
   at 1.55 us; chgtol 1e-13 took 164 s (with a 4 ns step) but moved the held
   output common mode by 5 mV, and 1e-12 stopped; Gear took 33% longer;
   abstol 1e-8 changed nothing; a 4 ns maximum step took 235 s (the 5 ns step
-  had stopped a power-up ramp at ss_cold before). None was kept. The same
-  run with the sequencer replaced by two sources took 43% less CPU, which
-  is what a co-simulated sequencer would save, but it would put ideal
-  bridges where the logic cells drive the clock generator and VALID, and
-  drop the logic's supply current from the power figure, so the sequencer
-  stays transistors.
+  had stopped a power-up ramp at ss_cold before); itl4 20 and vntol 50 uV
+  changed nothing; reltol 3e-3 stopped at 0.65 us. None was kept. Over
+  2.5 us the run took 43% less CPU with the sequencer replaced by two
+  sources, and 36% less with the gate-level sequencer co-simulated in
+  Icarus through XSPICE bridges (with xtrtol 14, since ngspice otherwise
+  drops trtol to 1 when XSPICE devices are present and the run took twice
+  as long). Either puts ideal bridges where the logic cells drive the
+  clock generator and VALID, and drops the logic's supply current from the
+  power figure, so the sequencer stays transistors.
 * **Reset bench measures.** ``meas ... par('...')`` inside .control found no
   vector, so int_reset gave no figure. The differences are now vectors made
   with ``let`` before the measures.

@@ -77,12 +77,10 @@ servo holds it.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit ea11f01. Its `signoff run signoff/satdsm.toml` ended
-SIGNOFF FAIL only because the pending list of that commit was the previous
-release's: six of its rows now pass and two new rows failed. signoff/pending
-now lists exactly the four rows that failed in that run (other_noise,
-clock_delay_max, cm_step_settle, cm_step_overshoot); the circuits and benches
-are unchanged since. The model rows come from the real-number model with the OTA
+clean clone of commit a7de707. Its `signoff run signoff/satdsm.toml` ended
+SIGNOFF OPEN with 48 of 50 items met and 3 of 3 planted faults caught; the two
+rows that failed (other_noise, clock_delay_max) are the two specification rows
+in signoff/pending. The model rows come from the real-number model with the OTA
 gain, feedback factor, settling table, resonator coefficient and Cs1 simulated
 on the schematic at each corner; its noise terms are estimates from .noise,
 because ngspice has no periodic noise analysis. A row shows the worst corner.
@@ -92,7 +90,7 @@ because ngspice has no periodic noise analysis. A row shows the worst corner.
 | ota_pm, 0.5 to 1.5 pF, both chopper states, both bias settings | at least 50 deg | 58.4 deg (ff_hot, 1.5 pF) | met |
 | ota_cm_pm | at least 45 deg | 99.0 deg (ff_hot) | met |
 | ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 57.6 dB (tt) | met |
-| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.5 ns (ss_cold), 7.9 ns at ff_hot | met |
+| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.0 ns (ss_cold), 7.9 ns at ff_hot | met |
 | bias_start | at most 1 us | 0.24 us (ss_cold) | met |
 | wake_valid, VALID after PD release | at most 2 us | 1.60 us (ss_cold) | met |
 | wake_cm, first integrator common mode at VALID | at most 20 mV | 6.59 mV (ff_hot), 3.47 mV at ss_cold | met |
@@ -110,10 +108,10 @@ Project rows beside the specification's:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.644e-3 to 1.665e-3 | met |
-| int1_step_330, _380, _430, largest error after 20 ns | at most 0.5% | 0.21% (ss_cold, 0.43 V) | met |
-| int1_step_error, each y1 step against 0.5(x - v) less g y2 | at most 1% | 0.27% (ff_hot) | met |
-| ota_gain_edge, model, gain at +/- 0.37 V per side | at least 60 dB | 60.0 dB (ss_hot) | met |
+| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.644e-3 to 1.658e-3 | met |
+| int1_step_330, _380, _430, largest error after 20 ns | at most 0.5% | 0.20% (ss_cold, 0.43 V) | met |
+| int1_step_error, each y1 step against 0.5(x - v) less g y2 | at most 1% | 0.24% (ff_hot) | met |
+| ota_gain_edge, model, gain at +/- 0.37 V per side | at least 60 dB | 60.02 dB (ss_hot) | met |
 | other_noise, model noise besides quantization and kT/C at ff_hot | at most 8 uV | 14.49 uV (7.6 to 11.8 uV elsewhere) | missed, pending |
 | clock_gap, clock_gap_max | 0.3 to 1 ns | 0.37 to 0.88 ns | met |
 | clock_delay, clock_delay_max | 0.3 to 0.5 ns | 0.31 ns (ff_hot) to 0.58 ns (ss_hot) | clock_delay_max missed, pending |
@@ -121,13 +119,13 @@ Project rows beside the specification's:
 | select_margin, clock_pd | at least 0 ns, gated | 0.98 ns, gated | met |
 | comparator_resolve, comparator_sign | at most 10 ns, right sign | 3.10 ns (ss_cold) | met |
 | bias_ok_current, bias_ok_supply, bias_ok_glitches | at least 90%, 0.9 V, one edge | 90.5%, 0.95 V, one | met |
-| cmfb_from_rails, cmfb_from_rails_high | at most 20 mV | 5.76 mV (ss_cold) | met |
-| reset_cm, reset_swing | at most 20 mV, 740 mV | 6.9 mV (ff_hot), 563 mV | met |
+| cmfb_from_rails, cmfb_from_rails_high | at most 20 mV | 6.15 mV (ss_cold, from the supply) | met |
+| reset_cm, reset_swing | at most 20 mV, 740 mV | 8.1 mV (ff_hot), 555 mV (tt) | met |
 | cm_swing, outputs held at +/- 0.37 V per side | at most 10 mV | 9.30 mV (ss_cold) | met |
-| cm_seeds, the same over 30 seeds at tt | at most 10 mV | 8.83 mV | met |
-| cm_opposite_rail, power-up with vbcm from ground (ss_cold) | at most 20 mV | 2.98 mV | met |
-| cm_step_settle, common mode within 1 mV after a kick | at most 10 ns | 11.7 ns (ss_cold) | missed, pending |
-| cm_step_overshoot | at most 25% | 36.6% (ff_hot), 28.1% at tt | missed, pending |
+| cm_seeds, the same over 30 seeds at tt | at most 10 mV | 8.74 mV | met |
+| cm_opposite_rail, power-up with vbcm from ground (ss_cold) | at most 20 mV | 0.61 mV | met |
+| cm_step_settle, common mode within 1 mV of an unkicked copy after a 15 mV kick | at most 10 ns | 8.6 ns (ss_cold) | met |
+| cm_step_overshoot | at most 25% | 3.5% (ff_hot), none at tt | met |
 
 The three planted faults (sequencer reset from PD alone, bias start-up
 device left open, resonator outputs swapped) each fail their row in that run (faults 3 of 3). signoff/pending lists
@@ -138,18 +136,19 @@ every unmet row and every part not built yet, each with its reason.
 The modulator bench runs the whole circuit from power-up with PD held,
 releases PD at 0.2 us, and records 256 cycles after VALID at a DC input.
 Beside it, at 0.3 of full scale, the model bench's OTA deck and resonator
-transient run at the same corner, and the model then runs the same 256 cycles
-from the same reset release. Figures and CPU time (one thread each) in the
+transient run at the same corner (the resonator transient at reltol 1e-3, in
+about a third of the model bench's time), and the model then runs the same 256
+cycles from the same reset release. Figures and CPU time (one thread each) in the
 same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt, 0.3 | 1.45 | 4.78 | 0.47 | 4.61 | 0 | 32.9 min |
-| tt, -0.7 | 1.45 | 8.57 | 0.47 | 4.59 | not run | 26.2 min |
-| tt, +0.7 | 1.45 | 8.76 | 0.47 | 4.59 | not run | 26.8 min |
-| ss_cold, 0.3 | 1.60 | 3.47 | 0.47 | 2.49 | 0 | 61.3 min, two attempts stopped |
-| ss_hot, 0.3 | 1.55 | 1.80 | 0.47 | 3.79 | 0 | 46.0 min, one attempt stopped |
-| ff_hot, 0.3 | 1.40 | 6.59 | 0.47 | 7.97 | 0.78 | 31.6 min |
+| tt, 0.3 | 1.45 | 4.78 | 0.47 | 4.61 | 0 | 26.4 min |
+| tt, -0.7 | 1.45 | 8.57 | 0.47 | 4.59 | not run | 24.8 min |
+| tt, +0.7 | 1.45 | 8.76 | 0.47 | 4.59 | not run | 24.6 min |
+| ss_cold, 0.3 | 1.60 | 3.47 | 0.47 | 2.49 | 0 | 52.7 min, two attempts stopped |
+| ss_hot, 0.3 | 1.55 | 1.80 | 0.47 | 3.79 | 0 | 40.5 min, one attempt stopped |
+| ff_hot, 0.3 | 1.40 | 6.59 | 0.47 | 7.97 | 0.78 | 27.3 min |
 
 ngspice still stops some of these runs with "timestep too small" at a point
 that moves with any change of method or step (see the design notes). The
@@ -158,23 +157,30 @@ with a 1 ns maximum step, and says so.
 
 ## CPU time
 
-The same run took 72 minutes of wall time and 431 minutes of CPU on
-8 cores (the whole of `.ci/run`, measured by /usr/bin/time), against the 150 minutes of CPU that the project aims at, so a
-machine with 2 cores would not finish it within CI's 120 minutes. The long
-benches, in CPU minutes summed over their corners and points:
+The same run took 67 minutes of wall time and 316 minutes of CPU on
+8 cores (the whole of `.ci/run`, measured by /usr/bin/time), against the 150
+minutes of CPU that the project aims at, so a machine with 2 cores would not
+finish it within CI's 120 minutes. The long benches, in CPU minutes summed over
+their corners and points:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| modulator | 6 | 225 |
-| int1_settle | 4 | about 37 |
-| model | 4 | 31 |
-| cm_swing (with 30 seeds) | 34 | about 32 |
-| int_reset | 4 | about 19 |
-| cm_wake | 1 | about 8 |
+| modulator | 6 | 196 |
+| model | 4 | 25.6 |
+| int1_settle | 4 | about 17 |
+| int_reset | 4 | about 11 |
+| cm_swing (with 30 seeds) | 34 | about 7 |
+| clockgen_timing | 4 | about 6 |
+| cm_step | 4 | about 3 |
+| cm_wake | 1 | about 3 |
+| cmfb_rails | 4 | about 2.3 |
 
 The modulator and model figures are the benches' own cpu_s in that run. The
-others marked "about" come from single runs of each bench at one corner on
-the same machine while other work ran beside them.
+others marked "about" come from single runs of each bench at one or more
+corners on the same machine while other work ran beside them. The planted
+faults took 11 minutes of wall time, most of it the model bench at four
+corners again. The six whole-circuit runs are most of the total, and the
+attempts to shorten them are in the design notes.
 
 ## Sign-off
 
