@@ -5,8 +5,12 @@ import sys
 from pathlib import Path
 
 PERIOD = 50e-9
-CLOCK_FIRST = 12    # first rising clock edge, once the bias is up
-RESET_CYCLES = 22   # reset falls at the start of this cycle
+# Each clocked reset cycle costs several seconds, so the clock starts 0.4 us after
+# power-down release, with the bias further up, and six reset cycles follow. At ss_cold the
+# output common mode is then 515 mV at release (523 mV with ten cycles from 0.3 us); with
+# four cycles g moved by 1.6%.
+CLOCK_FIRST = 14    # first rising clock edge
+RESET_CYCLES = 20   # reset falls at the start of this cycle
 LONG_PHASE = 200e-9
 
 # (input in full-scale units, DAC decision) per cycle after reset. A cycle with

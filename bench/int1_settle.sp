@@ -18,7 +18,7 @@ vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
 
 * INPUT, CLOCK AND CONTROL
 * vinp, vinn, vd, vrst and vclk come from the pattern file. The clock starts once the
-* bias is up, 10 cycles before reset release, and its last phase 2 is long enough
+* bias is up, 6 cycles before reset release, and its last phase 2 is long enough
 * to settle.
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
@@ -51,7 +51,7 @@ save v(clk) v(p2) v(y1p) v(y1n) v(y2p) v(y2n)
 * reltol 1e-3 against the header's 1e-4 halves the run's CPU time and moved the
 * settling figures at tt by under 0.02% of the step
 option reltol=1e-3
-tran 0.05n 2325n 0 1n uic
+tran 0.05n 2225n 0 1n uic
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -59,10 +59,12 @@ def inline(path, seen=()):
 # of the two moved y1 by at most 1 mV at the ends of phase 2, and no bit changed.
 # The figures are 256-cycle means. Plain trapezoidal integration stopped with "timestep too
 # small" at a reference pin, at 0.71 us at ss_cold and 8.55 us at tt; a little damping (xmu 0.45)
-# passed both points at Gear's accuracy and trapezoidal speed. Such stops still come now and
-# then at a place that moves with any change of method or step, so a stopped run is repeated
-# with the header's Gear method, then with a shorter maximum step, and the bench says so.
-ATTEMPTS = (("method=trap xmu=0.45", "2n"), ("method=gear", "2n"), ("method=gear", "1n"))
+# passed both points at Gear's accuracy and trapezoidal speed. Stops still come at a place that
+# moves with any change of method, step or shunt, mostly in the first 2.5 us, where a stopped
+# attempt costs little. Each trapezoidal attempt takes about 24 CPU minutes and each Gear attempt
+# 33 or more, so the cheap ones go first, and the bench says which attempts stopped.
+ATTEMPTS = (("rshunt=1e12 method=trap xmu=0.45", "2n"), ("method=trap xmu=0.3", "2n"),
+            ("method=gear", "2n"), ("method=gear", "1n"))
 # An absolute node tolerance of 10 uV and a current tolerance of 0.1 nA, against ngspice's
 # default 1 uV and 1 pA, cut the run's CPU time by about a third and let the first attempt
 # through the point where VALID rises, where it had stopped at node pd.

@@ -321,7 +321,54 @@ Integrators and whole circuit
   drops trtol to 1 when XSPICE devices are present and the run took twice
   as long). Either puts ideal bridges where the logic cells drive the
   clock generator and VALID, and drops the logic's supply current from the
-  power figure, so the sequencer stays transistors.
+  power figure, so the sequencer stays transistors. The sequencer's
+  registers sit idle behind the clock gate after VALID, so a run restarted
+  from the node voltages at VALID with those registers left out was tried
+  next. It cannot be done: each of the 1054 PSP devices adds gate, source
+  and noise nodes (3226 of the 3828 nodes), ngspice takes .ic names in
+  lower case while these keep upper case, so they would start at zero and
+  pull charge from the integrators at the restart. With every stop gone,
+  the six runs still take about 145 CPU minutes (23 to 25 each), so CI's
+  total cannot come down to 150 minutes while the whole circuit runs on
+  transistors at every corner.
+* **Whole-circuit stops are a truncation-error cascade.** A run of the
+  whole circuit at ss_cold with every node saved stopped at 1.30 us, at a
+  clock edge, after 1313 iterations at that one time point. Over the ten
+  2 ns steps before the edge, the clock generator's logic nodes (p2d, e2,
+  e3) swung by 1 to 2 mV in alternate directions, and so did vinp, pd, clk
+  and the supply current, by microvolts and tens of microamps. This is the
+  point-to-point ringing of trapezoidal integration on nodes whose time
+  constant is far below the step, which xmu 0.45 hardly damps. At the
+  edge the order drops to one and the step to a few picoseconds, and the
+  error estimate taken across the ringing history keeps rejecting the step
+  down to 2.5e-21 s. More damping moved the stops rather than removing
+  them. Full 14.9 us runs: xmu 0.45 passed at tt and ff_hot and stopped at
+  1.30 us (ss_cold) and 1.65 us (ss_hot); with rshunt 1e12 it passed at tt,
+  ff_hot and ss_hot and stopped at 1.53 us at ss_cold; xmu 0.3 passed at
+  ss_cold and stopped at 11.0 us at ss_hot; xmu 0.2 stopped at 2.40 us at
+  tt and 2.20 us at ff_hot; xmu 0.1 stopped at 1.88 us at ss_cold; a 4 ns
+  maximum step stopped at 7.95 us at tt; Gear with a 2 ns step stopped at
+  5.40 us at ss_cold. Most stops fall in the first 2.5 us, so a stopped
+  attempt is cheap while a Gear run costs a third more than a trapezoidal
+  one. The bench now tries xmu 0.45 with rshunt 1e12 (1 pA at 1 V, under
+  the gate leakage of any device here), then xmu 0.3, then Gear with 2 and
+  1 ns steps. Against the clean-clone CI run of a7de707, the runs with
+  rshunt read the same mean error (0.47%) and power within 0.02 mW, and
+  the common mode at VALID within 0.3 mV at tt and ff_hot; at ss_hot it
+  read 4.4 mV against the 1.8 mV of that run's Gear attempt. At ss_cold,
+  xmu 0.3 read 0.31% and 0.4 mV against 0.47% and 3.5 mV, because the
+  bitstream took another path (the mean moves in steps of 0.39%).
+* **Wake-up of the first-integrator benches.** int1_settle now starts its
+  clock 0.4 us after power-down release and holds reset for six cycles
+  instead of ten from 0.3 us. At ss_cold the output common mode is 515 mV
+  at release against 523 mV before, every figure moved by under 0.04 ns
+  or 0.22% of g (ss_hot), and the run takes about 9% less CPU (220 to
+  240 s a corner, single runs beside other work). With four reset cycles
+  g moved by 1.6% at ss_cold. The model bench's resonator deck did not
+  shorten: at reltol 2e-4 it took 17% fewer points and its settling table
+  moved by only 12 to 15 uV, but the model's SNDR at ff_hot went from
+  72.14 to 72.30 dB. A stop and resume with a new reltol does not help,
+  because ngspice 45 keeps the tolerance that the run started with.
 * **Reset bench measures.** ``meas ... par('...')`` inside .control found no
   vector, so int_reset gave no figure. The differences are now vectors made
   with ``let`` before the measures.
