@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SEQUENCER := build/rtl/satdsm_sequencer.spice
 
-.PHONY: all rtl unit test modulator pending reset-seeds crossings clean
+.PHONY: all rtl unit test modulator pending reset-seeds crossings slow-ramp clean
 
 # MODULATOR AT THE TYPICAL CORNER
 all: modulator
@@ -45,6 +45,15 @@ pending:
 reset-seeds: rtl
 	$(SIGNOFF) sim signoff/satdsm.toml int_reset --corner ss_cold --samples 30
 	$(SIGNOFF) sim signoff/satdsm.toml int_reset --corner ff_hot --samples 30
+
+# Each block's shortest bench at the crossings of supply, temperature and passives.
+CROSSINGS := ss_cold_high,ss_hot_high,ff_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs
+crossings: rtl
+	$(SIGNOFF) sim signoff/recorded/satdsm_recorded.toml ota_loop cmfb_rails comparator \
+	  clockgen_timing bias_ramp bias_start int_reset pd_current --corner $(CROSSINGS) --samples 0
+
+slow-ramp: rtl
+	$(SIGNOFF) sim signoff/recorded/satdsm_recorded.toml slow_ramp --corner tt
 
 clean:
 	rm -rf build

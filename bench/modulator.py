@@ -72,7 +72,7 @@ TOLERANCES = "reltol=2e-3 trtol=14 vntol=1e-5 abstol=1e-10"
 TRAN = re.compile(r"^tran (\S+) (\S+) 0 (\S+) uic$")
 
 
-def write_deck(run_dir, vin_fs, method, max_step):
+def write_deck(run_dir, vin_fs, method, max_step, source=DECK):
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     cells = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -80,7 +80,7 @@ def write_deck(run_dir, vin_fs, method, max_step):
         if not path.is_file():
             sys.exit(f"modulator.py: missing {path}")
 
-    body = inline(DECK)
+    body = inline(source)
     title, body = body[0], body[1:]
     body = [line for line in body if line.strip().lower() != ".end"]
     body = [re.sub(r"^\.param vin_fs=\S+", f".param vin_fs={vin_fs}", line) for line in body]
@@ -101,12 +101,12 @@ class TimestepTooSmall(RuntimeError):
     pass
 
 
-def simulate(run_dir, deck):
+def simulate(run_dir, deck, data_name="modulator.dat"):
     env = dict(os.environ)
     env["PDK"] = "ihp-sg13g2"
     env["SPICE_USERINIT_DIR"] = str(Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice")
     env["OMP_NUM_THREADS"] = "1"
-    data = run_dir / "modulator.dat"
+    data = run_dir / data_name
     if data.exists():
         data.unlink()
     log_path = run_dir / "ngspice.log"
@@ -127,13 +127,13 @@ def simulate(run_dir, deck):
     return data
 
 
-def run_transistors(run_dir, vin_fs):
+def run_transistors(run_dir, vin_fs, source=DECK, data_name="modulator.dat"):
     """Data of the first attempt that completes, and a note for each that stopped."""
     notes = []
     for number, (method, max_step) in enumerate(ATTEMPTS, start=1):
-        deck = write_deck(run_dir, vin_fs, method, max_step)
+        deck = write_deck(run_dir, vin_fs, method, max_step, source)
         try:
-            return simulate(run_dir, deck), notes
+            return simulate(run_dir, deck, data_name), notes
         except TimestepTooSmall as stop:
             kept = run_dir / f"ngspice.attempt{number}.log"
             (run_dir / "ngspice.log").replace(kept)

@@ -457,6 +457,149 @@ Model bench
   when time > X`` conditions set before one ``tran`` all fire at the first
   one, so a run paused at several points needs one stop at a time.
 
+Recorded runs outside CI
+------------------------
+
+These runs are too long for CI and are repeated with the Makefile targets
+named below. Every figure is from the schematic. The seeds ran on commit
+592293a, the slow ramp and the crossings on the tree that added their
+targets (the same circuits and benches).
+
+* **Reset over 30 mismatch seeds (make reset-seeds, run with -j 3 and -j 2
+  beside other work).** At ss_cold (88 CPU minutes) 29 runs gave figures,
+  and seed 14 stopped with "timestep too small" at 0.31 us at node vinp,
+  during the supply ramp, so it has none and stays a listed miss. Over the
+  29, cm1_error is 1.7 to 10.3 mV (reset_cm at most 20 mV), peak_y1 378 to
+  550 mV (reset_swing at most 740 mV), the held y1 at most 9.1 mV and the
+  held y2 at most 4.2 mV. At ff_hot (79 CPU minutes) all 30 gave figures:
+  cm1_error 3.3 to 11.8 mV, peak_y1 396 to 564 mV, held y1 and y2 at most
+  2.8 and 3.0 mV. The second integrator's common mode during reset sits 19
+  to 47 mV from VCM at ss_cold and 6 to 11 mV at ff_hot, which no row
+  judges.
+* **Slow supply ramp (make slow-ramp).** The whole circuit at tt, PD held
+  low, VDDA, VDDD and the references ramped from zero over 10 us, the clock
+  swinging with VDDD: the supply detector tripped at 8.10 us (0.97 V),
+  VALID rose 1.16 us later (9.25 us, 1.11 V), and before the trip VALID
+  never passed 12% of the supply. Over the 128 cycles after VALID the
+  bitstream mean is 0.31% of full scale from the 0.3 input. The run took
+  22 CPU minutes, and its first attempt ran through.
+* **Crossings (make crossings, 43 CPU minutes).** Each block's shortest
+  bench at the crossings that the four corners leave out. Supplies in V,
+  temperatures in C, passives as the kit's corner names. The OTA phase
+  margins are the worst over the three loads.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Row
+       - ss, -20, 1.32, wcs
+       - ss, 85, 1.32, wcs
+       - ff, 85, 1.08, bcs
+       - ff, -20, 1.32, bcs
+       - ss, -20, 1.08, bcs
+       - ff, 85, 1.32, wcs
+     * - ota_pm (deg, at least 50)
+       - 74.7
+       - 71.1
+       - 54.0
+       - 67.9
+       - 57.2
+       - 73.1
+     * - ota_cm_pm (deg, at least 45)
+       - 104
+       - 130
+       - 130
+       - 55.2
+       - 127
+       - 114
+     * - clock_gap (ns, at least 0.3)
+       - 0.51
+       - 0.55
+       - 0.52
+       - 0.35
+       - 0.84
+       - 0.37
+     * - clock_delay (ns, 0.3 to 0.5)
+       - 0.39
+       - 0.49
+       - 0.34
+       - **0.24**
+       - 0.34
+       - 0.45
+     * - chop_margin, select_margin (ns, at least 0)
+       - 0.69, 1.65
+       - 0.74, 1.60
+       - 0.71, 1.23
+       - 0.47, 0.93
+       - 1.15, 2.13
+       - 0.50, 1.11
+     * - comparator_resolve (ns, at most 10)
+       - 2.44
+       - 1.32
+       - 0.73
+       - 0.75
+       - 3.10
+       - 0.62
+     * - bias_start (us, at most 1)
+       - 0.45
+       - 0.33
+       - 0.20
+       - 0.24
+       - **BIAS_OK never rises**
+       - 0.10
+     * - bias_ok_supply (V, at least 0.9)
+       - 1.03
+       - 1.06
+       - 0.95
+       - **0.88**
+       - **no trip**
+       - **0.85**
+     * - bias_ok_current (%, at least 90)
+       - 90.5
+       - 92.9
+       - 95.9
+       - **87.2**
+       - **no trip**
+       - **87.4**
+     * - cmfb_from_rails (mV, at most 20)
+       - 5.3
+       - 1.5
+       - 0.9
+       - 0.9
+       - 2.6
+       - 1.1
+     * - reset_cm (mV, at most 20), reset_swing (mV)
+       - 2.0, 555
+       - 2.0, 560
+       - 5.5, 392
+       - 7.1, 396
+       - 15.9, 545
+       - 5.1, 564
+     * - pd_current (uA, at most 2)
+       - **no operating point**
+       - 0.07
+       - 1.42
+       - 0.09
+       - **no operating point**
+       - 1.66
+
+  Misses, all listed in signoff/pending and not mended yet:
+
+  - At ss, -20 C, 1.08 V with bcs passives the bias starts (18.2 uA in the
+    first branch) but BIAS_OK never rises, in bias_start and in the 100 us
+    ramp of bias_ramp, so the sequencer would never release the
+    integrators. Which of BIAS_OK's two conditions, supply or current,
+    holds it low there has not been traced yet. At the four corners the
+    supply detector trips at 0.95 to 1.06 V.
+  - With ff devices at -20 C and 1.32 V, and at 85 C with wcs passives,
+    BIAS_OK rises at 0.88 and 0.85 V with the bias at 87% of its final
+    current, below the 0.9 V and 90% of the bias_ok rows.
+  - The delayed phases open 0.24 ns after the early ones with ff devices at
+    -20 C and 1.32 V, below clock_delay's 0.3 ns.
+  - pd_current's deck finds no operating point at ss, -20 C (1.32 V with
+    wcs passives, 1.08 V with bcs), so the power-down current there is not
+    measured.
+
 Build and CI
 ------------
 

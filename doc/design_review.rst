@@ -120,7 +120,9 @@ run that covers the finding, or the part that is not built yet and stands in
        within 10% of 1.6e-3. The model is to read the measured value.
      - ``int1_settle.resonator_g`` (project row ``resonator_g``). The model
        bench measures g again at its corner and runs the model with it
-       (project row ``model_g``), and so does the agreement run.
+       (project row ``model_g``), and so does the agreement run. The
+       planted fault with the resonator outputs swapped fails
+       ``resonator_g``.
    * - R12
      - One tone bin can flatter the SNDR, and the ff budget leaves only a few
        tenths of a dB.

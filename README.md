@@ -77,7 +77,7 @@ servo holds it.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit a7de707. Its `signoff run signoff/satdsm.toml` ended
+clean clone of commit 592293a. Its `signoff run signoff/satdsm.toml` ended
 SIGNOFF OPEN with 48 of 50 items met and 3 of 3 planted faults caught; the two
 rows that failed (other_noise, clock_delay_max) are the two specification rows
 in signoff/pending. The model rows come from the real-number model with the OTA
@@ -90,15 +90,15 @@ because ngspice has no periodic noise analysis. A row shows the worst corner.
 | ota_pm, 0.5 to 1.5 pF, both chopper states, both bias settings | at least 50 deg | 58.4 deg (ff_hot, 1.5 pF) | met |
 | ota_cm_pm | at least 45 deg | 99.0 deg (ff_hot) | met |
 | ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 57.6 dB (tt) | met |
-| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.0 ns (ss_cold), 7.9 ns at ff_hot | met |
+| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.1 ns (ss_cold), 7.9 ns at ff_hot | met |
 | bias_start | at most 1 us | 0.24 us (ss_cold) | met |
 | wake_valid, VALID after PD release | at most 2 us | 1.60 us (ss_cold) | met |
-| wake_cm, first integrator common mode at VALID | at most 20 mV | 6.59 mV (ff_hot), 3.47 mV at ss_cold | met |
-| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% at every corner run | met |
+| wake_cm, first integrator common mode at VALID | at most 20 mV | 6.55 mV (ff_hot), 0.42 mV at ss_cold | met |
+| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (0.31% at ss_cold) | met |
 | transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% | met |
-| power at tt | at most 5.2 mW | 4.61 mW | met |
+| power at tt | at most 5.2 mW | 4.60 mW | met |
 | pd_current at ff_hot | at most 2 uA | 1.66 uA | met |
-| agreement, transistors against model | at most 2% FS | 0.78% (ff_hot), 0 at tt and ss_hot | met |
+| agreement, transistors against model | at most 2% FS | 0.78% (ss_cold and ss_hot), 0 at tt and ff_hot | met |
 | sndr, model, lowest bin's mean of 16 seeds | at least 72 dB | 72.14 dB (ff_hot, bin 61), 72.55 dB at tt | met |
 | sndr_stretch, model | at least 75 dB | 72.14 dB | stretch, printed |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 66, 0 | met |
@@ -108,7 +108,7 @@ Project rows beside the specification's:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.644e-3 to 1.658e-3 | met |
+| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.646e-3 to 1.658e-3 | met |
 | int1_step_330, _380, _430, largest error after 20 ns | at most 0.5% | 0.20% (ss_cold, 0.43 V) | met |
 | int1_step_error, each y1 step against 0.5(x - v) less g y2 | at most 1% | 0.24% (ff_hot) | met |
 | ota_gain_edge, model, gain at +/- 0.37 V per side | at least 60 dB | 60.02 dB (ss_hot) | met |
@@ -143,31 +143,33 @@ same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt, 0.3 | 1.45 | 4.78 | 0.47 | 4.61 | 0 | 26.4 min |
-| tt, -0.7 | 1.45 | 8.57 | 0.47 | 4.59 | not run | 24.8 min |
-| tt, +0.7 | 1.45 | 8.76 | 0.47 | 4.59 | not run | 24.6 min |
-| ss_cold, 0.3 | 1.60 | 3.47 | 0.47 | 2.49 | 0 | 52.7 min, two attempts stopped |
-| ss_hot, 0.3 | 1.55 | 1.80 | 0.47 | 3.79 | 0 | 40.5 min, one attempt stopped |
-| ff_hot, 0.3 | 1.40 | 6.59 | 0.47 | 7.97 | 0.78 | 27.3 min |
+| tt, 0.3 | 1.45 | 4.47 | 0.47 | 4.60 | 0 | 27.7 min |
+| tt, -0.7 | 1.45 | 8.64 | 0.47 | 4.59 | not run | 24.7 min |
+| tt, +0.7 | 1.45 | 8.74 | 0.47 | 4.59 | not run | 24.5 min |
+| ss_cold, 0.3 | 1.60 | 0.42 | 0.31 | 2.49 | 0.78 | 31.6 min, one attempt stopped |
+| ss_hot, 0.3 | 1.55 | 4.37 | 0.47 | 3.78 | 0.78 | 27.9 min |
+| ff_hot, 0.3 | 1.40 | 6.55 | 0.47 | 7.97 | 0 | 27.6 min |
 
 ngspice still stops some of these runs with "timestep too small" at a point
-that moves with any change of method or step (see the design notes). The
-bench then repeats the run with Gear integration and, if that stops too,
-with a 1 ns maximum step, and says so.
+that moves with any change of method, step or shunt (see the design notes).
+The bench then repeats the run with more damping (xmu 0.3), then with Gear
+integration and a 2 ns and a 1 ns maximum step, and says so. In this run only
+the first attempt at ss_cold stopped, at 1.53 us. The CPU time of the 0.3
+runs includes the model's characterisation beside them (about 3 minutes).
 
 ## CPU time
 
-The same run took 67 minutes of wall time and 316 minutes of CPU on
-8 cores (the whole of `.ci/run`, measured by /usr/bin/time), against the 150
-minutes of CPU that the project aims at, so a machine with 2 cores would not
-finish it within CI's 120 minutes. The long benches, in CPU minutes summed over
-their corners and points:
+The same run took 50 minutes of wall time and 274 minutes of CPU on 8 cores
+(the whole of `.ci/run`, measured by /usr/bin/time), against the 150 minutes
+of CPU that the project aims at. On a machine with 2 cores it would need
+about 137 minutes, over CI's 120. The long benches, in CPU minutes summed
+over their corners and points:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| modulator | 6 | 196 |
-| model | 4 | 25.6 |
-| int1_settle | 4 | about 17 |
+| modulator | 6 | 164 |
+| model | 4 | 27.1 |
+| int1_settle | 4 | about 15 |
 | int_reset | 4 | about 11 |
 | cm_swing (with 30 seeds) | 34 | about 7 |
 | clockgen_timing | 4 | about 6 |
@@ -178,9 +180,11 @@ their corners and points:
 The modulator and model figures are the benches' own cpu_s in that run. The
 others marked "about" come from single runs of each bench at one or more
 corners on the same machine while other work ran beside them. The planted
-faults took 11 minutes of wall time, most of it the model bench at four
-corners again. The six whole-circuit runs are most of the total, and the
-attempts to shorten them are in the design notes.
+faults took 6.4 minutes of wall time. Without a stopped attempt the six
+whole-circuit runs still take about 145 minutes, because each of the 1054
+PSP devices is evaluated at every Newton iteration whether it switches or
+not, so the 150-minute aim cannot be met while the whole circuit runs on
+transistors at every corner (see the design notes).
 
 ## Sign-off
 
@@ -201,17 +205,26 @@ equal copy of the locked file, included by signoff/satdsm.toml.
 `make test` fails unless every `signoff run` ends in SIGNOFF PASS or SIGNOFF
 OPEN. .ci/run installs what is missing and calls `make test`.
 
-Other targets: `make reset-seeds` runs the reset bench over 30 mismatch seeds (not run yet)
-at ss_cold and ff_hot.
+Runs recorded outside CI, each in the design notes with its figures:
+
+    make reset-seeds   # the reset bench over 30 mismatch seeds at ss_cold and ff_hot
+    make crossings     # each block's shortest bench at the crossings of supply, temperature and passives
+    make slow-ramp     # the whole circuit through a 10 us supply ramp with PD low, at tt
+
+Their configuration, signoff/recorded/satdsm_recorded.toml, adds the crossing
+corners and the slow-ramp bench to signoff/satdsm.toml. The crossings found
+corners where BIAS_OK never rises or rises early and where clock_delay is
+short; they are listed in signoff/pending and not mended yet.
 
 ## Layout of the repository
 
 - spice/: one block a file, with the reason for each size beside the device.
 - bench/: plain ngspice decks, and the Python that runs or reads the long ones
-  (modulator.py, model.py, int1_settle.py, measure.py).
+  (modulator.py, slow_ramp.py, model.py, int1_settle.py, measure.py).
 - rtl/: the sequencer, its testbench, synthesis and the SPICE netlist writer.
 - model/: the real-number model and its analysis code.
 - flow/: place and route of the sequencer with OpenROAD-flow-scripts.
-- signoff/: the configuration, the copy of the locked limits and the pending list.
+- signoff/: the configuration, the copy of the locked limits and the pending list;
+  signoff/recorded/ holds the configuration of the runs recorded outside CI.
 - tests/: unit tests of the measurement code and the model, and the planted faults.
 - doc/: the design review table and the design notes.
