@@ -588,9 +588,14 @@ targets (the same circuits and benches).
   - At ss, -20 C, 1.08 V with bcs passives the bias starts (18.2 uA in the
     first branch) but BIAS_OK never rises, in bias_start and in the 100 us
     ramp of bias_ramp, so the sequencer would never release the
-    integrators. Which of BIAS_OK's two conditions, supply or current,
-    holds it low there has not been traced yet. At the four corners the
-    supply detector trips at 0.95 to 1.06 V.
+    integrators. In a copy of bias_ramp that also saves the detector nodes,
+    at the end of the ramp the supply detector's divider gives
+    393.1 mV against vbn's 394.6 mV, so the detector stays just short of
+    tripping (ns at 0.45 V), while the current detector's output sits at
+    0.73 V, also undecided. vbn, the detector's reference, rises with the
+    larger current of the bcs resistors and the cold ss threshold, which
+    the 0.37 divider ratio does not follow. At the four corners the
+    detector trips at 0.95 to 1.06 V.
   - With ff devices at -20 C and 1.32 V, and at 85 C with wcs passives,
     BIAS_OK rises at 0.88 and 0.85 V with the bias at 87% of its final
     current, below the 0.9 V and 90% of the bias_ok rows.
