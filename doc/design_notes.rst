@@ -328,9 +328,9 @@ Integrators and whole circuit
   and noise nodes (3226 of the 3828 nodes), ngspice takes .ic names in
   lower case while these keep upper case, so they would start at zero and
   pull charge from the integrators at the restart. With every stop gone,
-  the six runs still take about 145 CPU minutes (23 to 25 each), so CI's
-  total cannot come down to 150 minutes while the whole circuit runs on
-  transistors at every corner.
+  the six runs still take about 140 CPU minutes (21 to 25 each in the
+  clean-clone CI of 0e90002), so CI's total cannot come down to 150
+  minutes while the whole circuit runs on transistors at every corner.
 * **Whole-circuit stops are a truncation-error cascade.** A run of the
   whole circuit at ss_cold with every node saved stopped at 1.30 us, at a
   clock edge, after 1313 iterations at that one time point. Over the ten

@@ -77,7 +77,7 @@ servo holds it.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit 592293a. Its `signoff run signoff/satdsm.toml` ended
+clean clone of commit 0e90002. Its `signoff run signoff/satdsm.toml` ended
 SIGNOFF OPEN with 48 of 50 items met and 3 of 3 planted faults caught; the two
 rows that failed (other_noise, clock_delay_max) are the two specification rows
 in signoff/pending. The model rows come from the real-number model with the OTA
@@ -143,12 +143,12 @@ same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt, 0.3 | 1.45 | 4.47 | 0.47 | 4.60 | 0 | 27.7 min |
-| tt, -0.7 | 1.45 | 8.64 | 0.47 | 4.59 | not run | 24.7 min |
-| tt, +0.7 | 1.45 | 8.74 | 0.47 | 4.59 | not run | 24.5 min |
-| ss_cold, 0.3 | 1.60 | 0.42 | 0.31 | 2.49 | 0.78 | 31.6 min, one attempt stopped |
-| ss_hot, 0.3 | 1.55 | 4.37 | 0.47 | 3.78 | 0.78 | 27.9 min |
-| ff_hot, 0.3 | 1.40 | 6.55 | 0.47 | 7.97 | 0 | 27.6 min |
+| tt, 0.3 | 1.45 | 4.47 | 0.47 | 4.60 | 0 | 24.1 min |
+| tt, -0.7 | 1.45 | 8.64 | 0.47 | 4.59 | not run | 21.6 min |
+| tt, +0.7 | 1.45 | 8.74 | 0.47 | 4.59 | not run | 21.5 min |
+| ss_cold, 0.3 | 1.60 | 0.42 | 0.31 | 2.49 | 0.78 | 26.7 min, one attempt stopped |
+| ss_hot, 0.3 | 1.55 | 4.37 | 0.47 | 3.78 | 0.78 | 24.7 min |
+| ff_hot, 0.3 | 1.40 | 6.55 | 0.47 | 7.97 | 0 | 24.1 min |
 
 ngspice still stops some of these runs with "timestep too small" at a point
 that moves with any change of method, step or shunt (see the design notes).
@@ -159,32 +159,35 @@ runs includes the model's characterisation beside them (about 3 minutes).
 
 ## CPU time
 
-The same run took 50 minutes of wall time and 274 minutes of CPU on 8 cores
+The same run took 35 minutes of wall time and 235 minutes of CPU on 8 cores
 (the whole of `.ci/run`, measured by /usr/bin/time), against the 150 minutes
 of CPU that the project aims at. On a machine with 2 cores it would need
-about 137 minutes, over CI's 120. The long benches, in CPU minutes summed
-over their corners and points:
+about 118 minutes, at the edge of CI's 120. An earlier run of commit 592293a
+gave the same figures in 274 minutes of CPU while other simulations ran
+beside it. The long benches, in CPU minutes summed over their corners and
+points:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| modulator | 6 | 164 |
-| model | 4 | 27.1 |
-| int1_settle | 4 | about 15 |
-| int_reset | 4 | about 11 |
-| cm_swing (with 30 seeds) | 34 | about 7 |
-| clockgen_timing | 4 | about 6 |
-| cm_step | 4 | about 3 |
-| cm_wake | 1 | about 3 |
+| modulator | 6 | 143 |
+| model | 4 | 23.3 |
+| int1_settle | 4 | about 18 |
+| int_reset | 4 | about 10 |
+| cm_swing (with 30 seeds) | 34 | about 6 |
+| clockgen_timing | 4 | about 4.6 |
+| ota_psrr (30 seeds) | 30 | about 3.6 |
+| ota_loop | 12 | about 3.0 |
+| cm_step | 4 | about 2.8 |
 | cmfb_rails | 4 | about 2.3 |
+| cm_wake | 1 | about 2.3 |
 
 The modulator and model figures are the benches' own cpu_s in that run. The
-others marked "about" come from single runs of each bench at one or more
-corners on the same machine while other work ran beside them. The planted
-faults took 6.4 minutes of wall time. Without a stopped attempt the six
-whole-circuit runs still take about 145 minutes, because each of the 1054
-PSP devices is evaluated at every Newton iteration whether it switches or
-not, so the 150-minute aim cannot be met while the whole circuit runs on
-transistors at every corner (see the design notes).
+others marked "about" are the spans of their run folders in the same run,
+one thread each. The planted faults took 5.8 minutes of wall time. Without
+a stopped attempt the six whole-circuit runs still take about 140 minutes,
+because each of the 1054 PSP devices is evaluated at every Newton iteration
+whether it switches or not, so the 150-minute aim cannot be met while the
+whole circuit runs on transistors at every corner (see the design notes).
 
 ## Sign-off
 
