@@ -461,9 +461,10 @@ Recorded runs outside CI
 ------------------------
 
 These runs are too long for CI and are repeated with the Makefile targets
-named below. Every figure is from the schematic. The seeds ran on commit
-592293a, the slow ramp and the crossings on the tree that added their
-targets (the same circuits and benches).
+named below. Every figure is from the schematic. The seeds ran on a copy
+whose circuits and int_reset bench equal those of commit 592293a, the slow
+ramp and the crossings on a copy equal to commit e3a2e05 but for
+signoff/pending.
 
 * **Reset over 30 mismatch seeds (make reset-seeds, run with -j 3 and -j 2
   beside other work).** At ss_cold (88 CPU minutes) 29 runs gave figures,
