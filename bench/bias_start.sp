@@ -6,7 +6,9 @@ vsupa vsrca 0 {vdd}
 rsupa vsrca vdda 0.5
 vpda pda0 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
 rpda pda0 pda 100
-xbiasa vdda 0 pda ib1a ib2a vcmia oka satdsm_bias
+vcmsrca vcmxa 0 {vcm}
+rvcma vcmxa vcma 50
+xbiasa vdda 0 pda vcma ib1a ib2a vcmia oka satdsm_bias
 vm1a ib1a ld1a 0
 vm2a ib2a ld2a 0
 xld1a ld1a ld1a 0 0 sg13_lv_nmos w=2u l=1u
@@ -23,7 +25,9 @@ cwoka oka 0 10f
 vsupb vsrcb 0 pwl(0 0 0.5u 0 10.5u {vdd})
 rsupb vsrcb vddb 0.5
 vpdb pdb 0 0
-xbiasb vddb 0 pdb ib1b ib2b vcmib okb satdsm_bias
+vcmsrcb vcmxb 0 {vcm}
+rvcmb vcmxb vcmb 50
+xbiasb vddb 0 pdb vcmb ib1b ib2b vcmib okb satdsm_bias
 vm1b ib1b ld1b 0
 vm2b ib2b ld2b 0
 xld1b ld1b ld1b 0 0 sg13_lv_nmos w=2u l=1u

@@ -30,7 +30,7 @@ rrstb rstbx rstb 200
 rtrim trimx trim 200
 
 * BLOCKS
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xota vdd 0 vgp vgn outp outn cmfb vbcm ibias1 pd trim 0 vdd satdsm_ota
 xservo vdd 0 cmfb vbcm ibias1 trim pd satdsm_cmservo
 xcmfb vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b rst rstb satdsm_cmfb

@@ -33,7 +33,7 @@ rtrim trimx trim 200
 * virtual grounds and the next stage loads the outputs. Each loop has a bias
 * block of its own.
 .subckt resetloop vdd pd vcm trim p1 p1b p2 p2b rst rstb outp outn cmfb
-xbias vdd 0 pd ibias ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias ibias2 vcmi bias_ok satdsm_bias
 xota vdd 0 vgp vgn outp outn cmfb vbcm ibias pd trim 0 vdd satdsm_ota
 xservo vdd 0 cmfb vbcm ibias trim pd satdsm_cmservo
 xcmfb vdd 0 outp outn vcm vbcm cmfb p1 p1b p2 p2b rst rstb satdsm_cmfb

@@ -29,7 +29,7 @@ vpd pd_src 0 pwl(0 0 {t_ramp} {vdd} 300n {vdd} 301n 0)
 rpd pd_src pd 1k
 
 * BLOCKS
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
 + cclk rsti rstib ch chb satdsm_clockgen
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n

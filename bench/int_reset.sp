@@ -34,7 +34,7 @@ vrst rst_src 0 pwl(0 0 {t_ramp} {vdd} {t_release + 0.3n} {vdd} {t_release + 0.4n
 rrst rst_src rst 1k
 
 * BLOCKS
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
 + cclk rsti rstib ch chb satdsm_clockgen
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n

@@ -13,7 +13,7 @@ rcm vcm_src vcm 5 noisy=0
 * OTA IN ONE CHOPPER STATE
 * ch low and trim low, as in the OTA deck. .noise cannot chop, so model.py folds the
 * densities of the devices before the second chopper around fs/2 itself.
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xota vdd 0 inp inn outp outn cmfb vbcm ibias1 pd 0 0 vdd satdsm_ota
 cloadp outp 0 1.3p
 cloadn outn 0 1.3p

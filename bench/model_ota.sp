@@ -31,7 +31,7 @@ rcm cdc cmfb 1meg noisy=0
 * The level shifts set the input common mode near vcmi and place the outputs at
 * vcm +/- shift per side. The loop is broken at the outputs for Tian's method.
 .subckt model_unity vdd pd vcm shift=0
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xota vdd 0 inp inn outp outn cmfb vbcm ibias1 pd 0 0 vdd satdsm_ota
 xcm outp outn cmfb vbcm vcm model_cm
 cloadp outp 0 1.3p
@@ -53,7 +53,7 @@ vlsn fbn inp dc {vshift - shift}
 * point did not converge at ss_cold and the gate leakage at ff_hot lifted the virtual
 * ground by 50 mV.
 .subckt model_integrator vdd pd vcm vinp vinn
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xota vdd 0 vgp vgn outp outn cmfb vbcm ibias1 pd 0 0 vdd satdsm_ota
 xcm outp outn cmfb vbcm vcm model_cm
 vtp fbp outp dc 0 ac 0

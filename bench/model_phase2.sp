@@ -32,7 +32,7 @@ rgl low_src low 50 noisy=0
 vpd pd 0 0
 
 * BLOCKS
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 * p1 p1b p1d p1db p2 p2b p2d p2db pi sp spb sn snb rst rstb
 xint1 vdd 0 vinp vinn vrefp vrefn vcm vcmi y2p y2n y1p y1n
 + low high low high high low high low high high low low high low high ibias1 pd low low high satdsm_int1

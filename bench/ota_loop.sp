@@ -9,8 +9,8 @@ vref_cm vcmref 0 {vcm}
 
 * BIAS
 * Each bias block feeds one full-bias and one half-bias copy, as in the modulator.
-xbias0 vdd 0 pd ibias01 ibias02 vcmi0 bias_ok0 satdsm_bias
-xbias1 vdd 0 pd ibias11 ibias12 vcmi1 bias_ok1 satdsm_bias
+xbias0 vdd 0 pd vcmref ibias01 ibias02 vcmi0 bias_ok0 satdsm_bias
+xbias1 vdd 0 pd vcmref ibias11 ibias12 vcmi1 bias_ok1 satdsm_bias
 
 * LOOP
 * The 0.33 V level shift stands for the charge that the integrating capacitors

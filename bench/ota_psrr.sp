@@ -7,8 +7,8 @@ OTA differential supply rejection in unity feedback, both bias settings and chop
 vdd vdd 0 dc {vdd} ac 1
 vpd pd 0 0
 vref_cm vcmref 0 {vcm}
-xbias0 vdd 0 pd ibias01 ibias02 vcmi0 bias_ok0 satdsm_bias
-xbias1 vdd 0 pd ibias11 ibias12 vcmi1 bias_ok1 satdsm_bias
+xbias0 vdd 0 pd vcmref ibias01 ibias02 vcmi0 bias_ok0 satdsm_bias
+xbias1 vdd 0 pd vcmref ibias11 ibias12 vcmi1 bias_ok1 satdsm_bias
 
 * DUT
 * Unity differential feedback through a level shift standing for the charge on

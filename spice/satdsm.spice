@@ -5,7 +5,7 @@
 .subckt satdsm VDDA VDDD VSS VINP VINN VREFP VREFN VCM CLK PD DOUT VALID
 
 * BIAS
-xbias VDDA VSS PD ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias VDDA VSS PD VCM ibias1 ibias2 vcmi bias_ok satdsm_bias
 
 * WAKE-UP SEQUENCER
 * SPICE names are case-blind, so the register's net must not be called valid like the pin.
