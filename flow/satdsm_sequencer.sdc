@@ -19,8 +19,13 @@ set_max_fanout 8 [current_design]
 set_output_delay -clock clk -max 10.0 [get_ports {rst_int valid}]
 set_output_delay -clock clk -min 0.0 [get_ports {rst_int valid}]
 
-# pd and bias_ok are asynchronous and reach only the reset pins, behind which the synchroniser
+# pd and bias_ok are asynchronous and reach the reset pins, behind which the synchroniser
 # holds off the count. They keep a bound on their delay, not a hold check.
 set_input_delay -clock clk 0.0 [get_ports {pd bias_ok}]
 set_max_delay -ignore_clock_latency -from [get_ports {pd bias_ok}] 10.0
 set_false_path -hold -from [get_ports {pd bias_ok}]
+
+# pd also stops clk ahead of the clock gate. Its arc through the and2 is cut, because a runt
+# pulse there meets only registers held in reset, and because pd would otherwise run down the
+# clock tree as data, where the final report hung drawing the worst path at a dummy load.
+set_disable_timing -from B -to X [get_cells clock_stop]

@@ -17,6 +17,8 @@ module satdsm_sequencer (
   localparam logic [COUNT_BITS-1:0] VALID_COUNT   = COUNT_BITS'(VALID_EDGE - SYNC_STAGES - 1);
 
   logic                  reset_n;
+  logic                  awake;       // ~pd
+  logic                  awake_clk;   // clk forced low while pd is high
   logic                  gated_clk;
   logic [SYNC_STAGES-2:0] sync;
   logic                  run;     // last synchroniser stage
@@ -25,12 +27,30 @@ module satdsm_sequencer (
 
   assign reset_n = bias_ok & ~pd;
 
+  // CLOCK STOP
+  // valid is low in power-down and would leave the gate open, so pd stops clk ahead of the gate.
+  // The runt pulse that an asynchronous pd edge can cut is harmless. The registers are in reset
+  // while pd is high, and after pd falls reset_n stays low until bias_ok rises, which is long
+  // after the bias has started. The gate's latch loads GATE = 1 throughout.
+  // clk goes straight to the and2's first stage, whose output holds still in power-down. A cell
+  // that inverts clk inside (nor2b) keeps that inverter toggling at the clock rate.
+  sg13g2_inv_1 pd_invert (
+    .Y (awake),
+    .A (pd)
+  );
+
+  sg13g2_and2_1 clock_stop (
+    .X (awake_clk),
+    .A (clk),
+    .B (awake)
+  );
+
   // CLOCK GATE
   // The kit cell latches its enable while clk is low, so the edge after valid rises is the last one
   // that reaches the registers. Reset clears valid and opens the gate again.
   sg13g2_lgcp_1 clock_gate (
     .GCLK (gated_clk),
-    .CLK  (clk),
+    .CLK  (awake_clk),
     .GATE (~valid)
   );
 

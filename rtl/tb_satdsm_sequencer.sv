@@ -42,7 +42,8 @@ module tb_satdsm_sequencer;
     bias_ok = 1'b0;
   end
 
-  // The register bank sits behind the kit clock gate, whose output is probed by name.
+  // The register bank sits behind the kit clock gate, whose input and output are probed by name.
+  wire awake_clk = dut.awake_clk;
   wire gated_clk = dut.gated_clk;
 
   // SCOREBOARD
@@ -108,6 +109,20 @@ module tb_satdsm_sequencer;
   end
 
   always @(posedge gated_clk) gated_edges++;
+
+  // CLOCKS IN POWER-DOWN
+  // Edges are counted from 1 ns after pd rises, since pd may cut the pulse under way short.
+  realtime pd_rise       = 0.0;
+  int      pd_clk_edges  = 0;
+  int      pd_gate_edges = 0;   // edges of awake_clk and gated_clk
+
+  always @(posedge pd) pd_rise = $realtime;
+
+  always @(clk)
+    if (pd === 1'b1 && $realtime - pd_rise >= 1.0) pd_clk_edges++;
+
+  always @(awake_clk or gated_clk)
+    if (pd === 1'b1 && $realtime - pd_rise >= 1.0) pd_gate_edges++;
 
   // HELPERS
   task automatic mid_cycle();
@@ -182,6 +197,8 @@ module tb_satdsm_sequencer;
   initial begin : sequence_run
     bit held;
     int edges;
+    int clk_edges;
+    int gate_edges;
 
     // Supply ramp with pd low, bias still starting
     edges = gated_edges;
@@ -202,8 +219,12 @@ module tb_satdsm_sequencer;
     hold_reset(4, held);
     check("power-down: reset held by pd alone while bias_ok stays high", held);
     bias_ok = 1'b0;
+    clk_edges  = pd_clk_edges;
+    gate_edges = pd_gate_edges;
     hold_reset(10, held);
     check("power-down: reset held while pd high", held);
+    check("power-down: clock into the gate and gated clock still while clk runs",
+          pd_clk_edges - clk_edges == 20 && pd_gate_edges == gate_edges);
 
     // Power-down during the count
     pd = 1'b0;
@@ -249,6 +270,11 @@ module tb_satdsm_sequencer;
     bias_ok = 1'b1;
     check_wake_up("after bias glitch");
     check_mean("after bias glitch", 0.3);
+
+    // Every power-down above
+    $display("info: %0d clk edges and %0d gate clock edges in power-down", pd_clk_edges, pd_gate_edges);
+    check("every power-down: clock into the gate and gated clock still",
+          pd_clk_edges >= 40 && pd_gate_edges == 0);
 
     // RESULTS
     $display("RESULT checks %0d", checks);
