@@ -17,7 +17,12 @@ xrpn vrefn ap sn snb vdd vss satdsm_tgate
 xrnn vrefn an sp spb vdd vss satdsm_tgate
 xrnp vrefp an sn snb vdd vss satdsm_tgate
 
-* bottom-plate switches, under 500 Ohm up to 0.45 V at ss, 1.08 V, -20 C
+* bottom-plate switches
+* The phase-1 pair sits at vcmi (150 Ohm at ss_cold). The phase-2 pair is half as wide
+* as the first integrator's, about 950 Ohm with the virtual ground kicked up to 0.45 V
+* at ss_cold (0.5 ns with Cs2). It stays at 10 um because the OTA slews for most of
+* phase 2, and 20 um made int2_settle no better (1.20% against 1.16% at tt, 14.7%
+* against 14.6% at ss_cold).
 xbsp gp p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xbsn gn p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xvgp gp pi vgn vss sg13_lv_nmos w=10u l=0.13u ng=2
