@@ -21,8 +21,8 @@ xrnp vrefp an sn snb vdd vss satdsm_tgate
 * The phase-1 pair sits at vcmi (150 Ohm at ss_cold). The phase-2 pair is half as wide
 * as the first integrator's, about 950 Ohm with the virtual ground kicked up to 0.45 V
 * at ss_cold (0.5 ns with Cs2). It stays at 10 um because the OTA slews for most of
-* phase 2, and 20 um made int2_settle no better (1.20% against 1.16% at tt, 14.7%
-* against 14.6% at ss_cold).
+* phase 2, and 20 um made int2_settle no better (1.22% against 1.18% at tt, 15.65%
+* against 15.58% at ss_cold).
 xbsp gp p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xbsn gn p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
 xvgp gp pi vgn vss sg13_lv_nmos w=10u l=0.13u ng=2
