@@ -55,6 +55,9 @@ cwokv oklate 0 10f
 .control
 set num_threads=1
 save v(vdd) v(ok) vm1#branch v(vddd) v(okdip) v(vddv) v(oklate) v(vcmv)
+* At 1e-4 the runs stopped with "timestep too small" where the current detector
+* flips back early in a fast start-up, at points that moved with every change.
+option reltol=1e-3
 tran 10n 230u 0 20n
 meas tran ifin avg vm1#branch from=125u to=130u
 

@@ -50,7 +50,7 @@ vd d_src 0 pwl(0 0 1012.5n 0 1012.6n {vdd} 1062.5n {vdd} 1062.6n 0 1112.5n 0 111
 rd d_src d 1k
 
 * BLOCKS
-xbias vdd 0 pd ibias1 ibias2 vcmi bias_ok satdsm_bias
+xbias vdd 0 pd vcm ibias1 ibias2 vcmi bias_ok satdsm_bias
 xclk vdd 0 clk pd rst d p1 p1b p1d p1db p2 p2b p2d p2db pi pib sp spb sn snb
 + cclk rsti rstib ch chb satdsm_clockgen
 xint2 vdd 0 y1p y1n vrefp vrefn vcm vcmi y2p y2n

@@ -6,18 +6,21 @@ satdsm whole modulator through a slow supply ramp with power-down low
 .include ../spice/satdsm.spice
 
 * SUPPLIES AND REFERENCES
-* Supplies and references rise together from zero over 10 us with PD held low the
-* whole time, so only the supply detector can hold the wake-up back.
+* The supplies rise from zero over 10 us with PD held low the whole time, so only the
+* supply trip can hold the wake-up back. The references and the input follow the supply
+* up to 0.8 V and hold their levels from there on, as from a reference that regulates
+* from 0.8 V. References that followed the supply all the way would pass the trip,
+* which compares VDDA with VCM, as soon as its comparator ran.
 vdda vdda 0 pwl(0 0 {t_ramp} {vdd})
 vddd vddd 0 pwl(0 0 {t_ramp} {vdd})
-vrefp vrefp 0 pwl(0 0 {t_ramp} {vcm + vref/2})
-vrefn vrefn 0 pwl(0 0 {t_ramp} {vcm - vref/2})
-vcm vcm 0 pwl(0 0 {t_ramp} {vcm})
+vrefp vrefp 0 pwl(0 0 {t_ramp*0.8/vdd} {vcm + vref/2})
+vrefn vrefn 0 pwl(0 0 {t_ramp*0.8/vdd} {vcm - vref/2})
+vcm vcm 0 pwl(0 0 {t_ramp*0.8/vdd} {vcm})
 
 * INPUT
-vinp vinp_src 0 pwl(0 0 {t_ramp} {vcm + vin_fs*vref/2})
+vinp vinp_src 0 pwl(0 0 {t_ramp*0.8/vdd} {vcm + vin_fs*vref/2})
 rinp vinp_src vinp 50
-vinn vinn_src 0 pwl(0 0 {t_ramp} {vcm - vin_fs*vref/2})
+vinn vinn_src 0 pwl(0 0 {t_ramp*0.8/vdd} {vcm - vin_fs*vref/2})
 rinn vinn_src vinn 50
 cinppad vinp 0 0.5p
 cinnpad vinn 0 0.5p

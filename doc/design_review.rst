@@ -306,3 +306,55 @@ measured on the first cut.
        ``cm_opposite_rail``, a power-up with PD low and vbcm from ground at
        ss_cold, since vbcm held at ground in power-down gave no operating
        point).
+   * - R32
+     - BIAS_OK never rises at ss, -20 C, 1.08 V with bcs passives: the supply
+       detector compared 0.37 VDDA with vbn, one diode's threshold, and the
+       divider stayed 1.5 mV below it. At the locked corners the trip sat at
+       0.95 to 1.06 V, at ff crossings as low as 0.85 V, and a 60 mV dip of
+       100 ns from 1.08 V at ss_hot reset a running modulator.
+     - high
+     - The supply trip compares a resistor divider of VDDA with VCM from the
+       pin (rise 0.567 VDDA = VCM, about 0.97 V) and raises its ratio once
+       tripped (fall about 0.92 V). A second comparator holds BIAS_OK low
+       until VCM is above 0.3 VDDA. The beta multiplier's devices are longer
+       (L = 8 um NMOS, 4 um PMOS), so its current moves less than 9% from the
+       trip to 1.32 V, and the current detector's replica resistor is 20%
+       larger, so the detector decides well below the trip.
+     - ``bias_ok_supply``, ``bias_ok_supply_max``, ``bias_ok_current``,
+       ``bias_ok_hysteresis``, ``bias_ok_dip`` (100 ns to 1.00 V) and
+       ``bias_ok_vcm`` in bias_ramp at every corner, the crossings table in
+       the design notes, and the slow-ramp whole-circuit run.
+   * - R33
+     - The sequencer's clock gate is enabled by ~VALID, which PD holds low,
+       so nine flip-flops toggle at 20 MHz in power-down: VDDD draws 6.07 uA
+       at ff_hot.
+     - high
+     - PD stops the clock ahead of the clock gate through a kit and2 cell.
+     - Project row ``pd_current_digital`` (VDDD at ff_hot, at most 0.5 uA)
+       in the pd_current bench, and two checks in the sequencer testbench
+       that the clock into the gate and the gated clock stay still in
+       power-down.
+   * - R34
+     - chb was driven one inverter behind ch, so on every second toggle the
+       four input chopper switches conducted together for about 120 ps at
+       ss_cold and shorted the virtual grounds.
+     - medium
+     - See the clock generator's chopper drivers and the design notes.
+     - Project rows on the skew between ch and chb in clockgen_timing at
+       every corner.
+   * - R35
+     - The second integrator's 10 um virtual-ground switches were claimed to
+       be under 500 Ohm at 0.45 V at ss_cold; they are about 950 Ohm. No row
+       judged its settling.
+     - low
+     - The comment now gives the measured figures (947 Ohm at 0.45 V,
+       0.5 ns with Cs2). 20 um switches settled no better, because the
+       OTA at half bias current slews for most of phase 2.
+     - Project row ``int2_step_620`` in the new int2_settle bench. It is
+       not met at tt, ss_cold and ss_hot and stands in ``signoff/pending``.
+   * - R36
+     - The common-mode servo was called slow, but its time constant is about
+       13 ns (1.5 pF over about 116 uS), a quarter of a clock period.
+     - low
+     - The README and the plan call it a fast trim that follows cmfb.
+     - ``cm_step_settle``, ``cm_step_overshoot`` and ``cm_opposite_rail``.

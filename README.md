@@ -32,8 +32,10 @@ multipath nested Miller compensation and a feed-forward transconductance that
 cancels the right-half-plane zero. Its first stage is chopped at fs/2 (an
 input chopper and one at the first stage's loads), with the chopper phase
 toggling at the start of phase 1 and cleared in reset. The switched-capacitor
-CMFB sets out_cm - VCM = cmfb - vbcm, and a slow servo integrates cmfb - vbcm
-into vbcm once BIAS_OK has risen, while a 1/4 replica of the output stage sets
+CMFB sets out_cm - VCM = cmfb - vbcm, and a servo integrates cmfb - vbcm into
+vbcm once BIAS_OK has risen. Its time constant is about 13 ns (1.5 pF over
+about 116 uS), a quarter of a clock period, so it is a fast trim that follows
+cmfb rather than a slow one. Meanwhile a 1/4 replica of the output stage sets
 vbcm's start value during the bias start-up. The second integrator runs the
 same cells at half bias current with its chopper held.
 
