@@ -21,6 +21,20 @@ Sequencer and its testbench
 * **OpenSTA call removed.** ``sta::find_corner`` does not exist in the
   installed OpenROAD, so the slack report failed. The flow script now calls
   ``sta::worst_slack`` with ``-corner``.
+* **Sequencer clock running in power-down.** The clock gate was enabled by
+  ~VALID, and VALID is low in power-down, so nine flip-flops ran at 20 MHz
+  and VDDD drew 6.07 uA at ff_hot with CLK running (pd_current, schematic).
+  PD now stops the clock ahead of the gate through a kit and2 cell with ~PD.
+  A nor2b tried first drew 0.479 uA, because the inverter on its clock input
+  keeps toggling. The and2 gives 0.315 uA at ff_hot against the new 0.5 uA
+  row ``pd_current_digital``. The testbench checks that the clock into the
+  gate and the gated clock stay still in power-down (checks 66 to 70).
+* **Final report hung after the clock stop.** With PD feeding the and2, PD
+  ran down the clock tree as data, and the flow's last step hung drawing the
+  worst path at a clock-tree dummy load ("Timing pin clkload0/Y has a null
+  net"), twice. The SDC cuts PD's arc through the and2. A runt pulse there
+  meets only registers held in reset, so no check is lost. Slack is 9.04 ns
+  setup and 0.127 ns hold with no route violation (9.07 and 0.128 ns before).
 
 OTA and common-mode feedback
 ----------------------------
@@ -171,7 +185,8 @@ Comparator, clock generator and bias
   are buffered.
 * **Bias drift with supply.** In weak inversion DIBL moved the beta
   multiplier's current by 10% from 1.0 to 1.2 V. K = 8 and devices near
-  strong inversion hold it within 6%.
+  strong inversion held it within 6% in the first cut (see the second cut
+  below).
 * **False BIAS_OK during start-up.** The current detector also trips while
   vbn lags vbp early in the start-up. Its output must now hold for a timer of
   about 0.25 us before BIAS_OK rises, and bias_ramp counts one rising edge.
@@ -206,8 +221,94 @@ Comparator, clock generator and bias
   third attempt is kept: clock_delay is met at every corner and
   clock_delay_max is missed at ss_hot.
 
+Supply trip and bias, second cut
+--------------------------------
+
+Figures in this section are from bias_ramp, bias_start and pd_current at the
+corners named, on the schematic, run with ``signoff sim`` on the tree of the
+commit that adds the section.
+
+* **BIAS_OK never rose at ss, -20 C, 1.08 V with bcs passives.** The supply
+  detector compared 0.37 VDDA with vbn, one diode's gate voltage, and the
+  divider stayed 1.5 mV below it, so the modulator never woke. The trip also
+  spread from 0.85 to 1.06 V over the corners and crossings. The trip now
+  compares a divider of VDDA (rhigh, 1 um wide) with VCM from the pin. It
+  rises at 0.966 to 0.970 V at every corner and crossing, and once tripped
+  an NMOS switch opens across the divider's bottom segment, so it falls
+  at 0.911 to 0.919 V (51 to 55 mV of hysteresis). A second comparator keeps
+  BIAS_OK low until VCM is above 0.3 VDDA (0.35 VDDA once the first has
+  tripped), since a comparison against a missing VCM reads as a high
+  supply. With VCM held at ground until 20 us, BIAS_OK rose at VCM = 0.38 to
+  0.47 V.
+* **A trip measured against VCM needs VCM at its level.** References that
+  follow the supply all the way up pass the trip as soon as its comparator
+  runs. The slow-ramp bench now brings its references to their levels once
+  the supply passes 0.8 V, as a reference that regulates from there would,
+  and the README states the condition.
+* **Comparator output stuck high at ff_hot.** A single-stage comparator's
+  output falls only to its tail node, about 0.33 V at ff_hot, and the Schmitt
+  trigger behind it never switched back on a falling supply (no fall down to
+  0.8 V). A common-source stage and an inverter follow the first stage now.
+* **The current detector set BIAS_OK at ss.** With the replica resistor 8%
+  above the core's, the detector's two currents differ by only about 5%, so
+  its output rose with the supply instead of switching, and at ss_hot and
+  ss_cold it released BIAS_OK at 0.99 and 1.02 V, behind the supply trip. A
+  replica 20% larger switches at 0.43 to 0.81 V, well below the trip.
+* **Bias current still rising past the trip.** At ss, -20 C, 1.32 V the
+  output current at a 0.97 V trip was 88.6% of its value at 1.32 V, and the
+  core's own current 89.8%: DIBL of the weak-inversion K devices with L =
+  4 um. L = 8 um on every NMOS on vbn gave 90.4%, and L = 4 um on every PMOS
+  on vbp 91.2% (the lowest crossing; 91.9 to 97.3% elsewhere). The output
+  current at tt moved from 20.18 to 20.42 uA. The larger gates slow the
+  start-up: bias_start reads 0.585 us at tt and 0.732 us at ss_cold (0.24 us
+  before), under its 1 us.
+* **Power-down leakage of the trip comparators.** With the first stage's
+  output pulled low in power-down, each comparator's PMOS load mirrored the
+  pair's leakage into it, 0.22 uA a comparator at ff_hot, and pd_current
+  read 2.10 uA against 2 uA. Power-down now lifts both stages' outputs to
+  the supply. The bias block alone draws 0.13 uA in power-down at ff_hot
+  (0.089 uA before), and pd_current reads 1.72 uA.
+* **"Timestep too small" at the trip.** With a Schmitt trigger behind the
+  comparator inside the hysteresis loop, bias_ramp stopped at the trip of the
+  5 us start-ups at tt. An inverter takes the Schmitt trigger's place, since
+  the divider gives the hysteresis. The three-instance deck still stopped
+  where the current detector flips back early in a start-up (ss, 85 C,
+  1.32 V). At reltol 1e-3 it runs through at every corner, and the figures
+  moved by under 0.1 mV.
+
 Integrators and whole circuit
 -----------------------------
+
+* **pd_current had no operating point at ss, -20 C.** At both ss, -20 C
+  crossings gmin stepping, source stepping and the transient fallback all
+  failed, and a 100 ns ramp from zero stopped with "timestep too small" at
+  ss, -20 C, 1.08 V with bcs passives. The deck now ramps every source from
+  zero over 1 us with PD high and starts there (uic). The OTAs' internal
+  nodes float in power-down and settle through leakage (at tt VDDA drew
+  1.3 uA over 0.3 to 0.6 us and 0.058 uA after 60 us), so the clock starts
+  at 100 us, and the deck prints no figure if the clock-stopped current
+  still drifts by 0.01 uA or more. It reads 0.011 uA at ss, -20 C, 1.32 V,
+  wcs and 0.009 uA at ss, -20 C, 1.08 V, bcs.
+* **Second integrator slow at its largest step (open).** The new int2_settle
+  bench steps y1 at VCM +/- 0.37 V per side against the opposite reference,
+  0.62 V on each plate. The error from 20 ns is 1.18% at tt, 3.82% at
+  ss_hot and 15.6% at ss_cold, and 0.065% at ff_hot (15.5 ns to 0.5%),
+  against the first integrator's 0.5%. The plate step kicks the virtual
+  grounds about 0.35 V apart, the input pair switches fully, and y2 slews at
+  about 49 mV/ns differential at tt for 8 ns and 26 mV/ns at ss_cold for
+  18 ns. int2 runs the same OTA at half bias current with the same 4.1 pF
+  Cm1, so its slew rate and GBW are about half of int1's at about the same
+  feedback factor. The switch drop is under 3 mV within 4 ns of pi rising.
+
+  - Attempt 1: 20 um virtual-ground switches gave 1.22% at tt and 15.65%
+    at ss_cold, slightly worse than 10 um, which stay with a true comment
+    (947 Ohm at 0.45 V at ss_cold, 0.5 ns with Cs2).
+
+  Doubling int2's current would add about 1.3 mW and break the 5.2 mW row
+  (an estimate, not simulated). An OTA variant with Cm1 scaled to int2's gm,
+  or the second integrator's settling in the real-number model to show what
+  the SNDR makes of it, are the levers left. The row stands in
+  ``signoff/pending``.
 
 * **Sampled charge dumped onto the reset loop.** In reset, the virtual-ground
   switches still closed in each phase 2, so Cs moved its input and DAC charge
