@@ -95,6 +95,8 @@ let nsel = (v(sp)+v(sn))/vs
 let nd = v(d)/vs
 let nch = v(ch)/vs
 let nchb = v(chb)/vs
+* lower of the two chopper phases, above a switch threshold only while both conduct
+let chlow = (v(ch)+v(chb)-abs(v(ch)-v(chb)))/2
 
 * gaps, delays and select margin over cycles 3 to 7
 let gap = 1
@@ -105,6 +107,8 @@ let margin = 1
 let chop = 1
 let chopmax = 0
 let flips = 0
+let skew = 0
+let overlap = 0
 let k = 3
 while k < 8
   let tf = 10e-9 + 50e-9*(k-1) + 24.9e-9
@@ -152,6 +156,21 @@ while k < 8
   meas tran tchb when nchb=0.5 cross=1 from=$&tb to=$&te
   if (tch > tb) & (tchb > tb)
     let flips = flips + 1
+    let skew = max(skew, abs(tch - tchb))
+  else
+    let skew = 1
+  end
+
+  * ch and chb both above 0.35 V, the lowest threshold of an NMOS switch
+  let tcycle = tb + 50e-9
+  let chlowmax = 1
+  meas tran chlowmax max chlow from=$&tb to=$&tcycle
+  if chlowmax > 0.35
+    let ton = tb
+    meas tran ton when chlow=0.35 rise=1 from=$&tb to=$&tcycle
+    let toff = tcycle
+    meas tran toff when chlow=0.35 fall=1 from=$&ton to=$&tcycle
+    let overlap = max(overlap, toff - ton)
   end
   let chop = min(chop, min(tch, tchb) - max(max(f2, f2d), max(fpi, fsel)))
   let chopmax = max(chopmax, max(tch, tchb) - min(r1, r1d))
@@ -202,6 +221,10 @@ echo "chop_margin_ns = $&chopns"
 echo "chop_late_ns = $&chopmaxns"
 echo "chop_flips = $&flips"
 echo "chop_reset_ok = $&chreset"
+let skewns = skew*1e9
+let overlapns = overlap*1e9
+echo "chop_skew_ns = $&skewns"
+echo "chop_overlap_ns = $&overlapns"
 echo "power_mw = $&pw"
 echo "pd_current_ua = $&ileak"
 .endc

@@ -146,11 +146,16 @@ xsin mb tc tcb s vdd vss satdsm_clockgen_tg
 xsnor s rsto q vdd vss satdsm_clockgen_nor2 wn=0.5u wp=2u
 xsfb q tfb vdd vss satdsm_clockgen_inv wn=0.5u wp=1u
 xshold tfb tcb tc s vdd vss satdsm_clockgen_tg
-* drivers, equal chains for both phases
-xch1 q ch1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
-xch2 ch1 ch vdd vss satdsm_clockgen_inv wn=4u wp=8u         ; input and first-stage chopper gates
-xchb1 tfb chb1 vdd vss satdsm_clockgen_inv wn=1u wp=2u
-xchb2 chb1 chb vdd vss satdsm_clockgen_inv wn=4u wp=8u
+* break-before-make drivers
+* Each NOR holds its phase low until the other phase has fallen at the driver
+* output, so the chopper switches of both states are never on together. Both
+* states are open for 0.14 to 0.31 ns after each toggle (ff_hot to ss_hot).
+xchn tfb chb chn vdd vss satdsm_clockgen_nor2 wn=1u wp=4u
+xch1 chn ch1 vdd vss satdsm_clockgen_inv wn=2u wp=4u
+xch2 ch1 ch vdd vss satdsm_clockgen_inv wn=8u wp=16u        ; input and first-stage chopper gates
+xchbn q ch chbn vdd vss satdsm_clockgen_nor2 wn=1u wp=4u
+xchb1 chbn chb1 vdd vss satdsm_clockgen_inv wn=2u wp=4u
+xchb2 chb1 chb vdd vss satdsm_clockgen_inv wn=8u wp=16u
 
 * WIRE LOADS
 cwx1 x1 vss 2f
@@ -172,6 +177,8 @@ cwa0b a0b vss 2f
 cwb0b b0b vss 2f
 cwm m vss 1f
 cws s vss 1f
+cwchn chn vss 1f
+cwchbn chbn vss 1f
 cwch ch vss 20f
 cwchb chb vss 20f
 .ends
