@@ -149,11 +149,13 @@ xshold tfb tcb tc s vdd vss satdsm_clockgen_tg
 * break-before-make drivers
 * Each NOR holds its phase low until the other phase has fallen at the driver
 * output, so the chopper switches of both states are never on together. Both
-* states are open for 0.16 to 0.36 ns after each toggle (ff_hot to ss_hot).
+* states are open for 0.14 to 0.31 ns after each toggle (ff_hot to ss_hot).
 * Reset also holds ch low directly. Without it the loop of the two NORs left the
-* operating point unsolved at ss, -20 C, 1.08 V with bcs passives.
-xchn tfb chb rsto chn vdd vss satdsm_clockgen_nor3 wn=1u wp=6u
-xch1 chn ch1 vdd vss satdsm_clockgen_inv wn=2u wp=4u
+* operating point unsolved at ss, -20 C, 1.08 V with bcs passives. It enters at the
+* NAND because a third NOR input delayed the falling edge of ch by 56 ps, which
+* moved y1 more at each toggle.
+xchn tfb chb chn vdd vss satdsm_clockgen_nor2 wn=1u wp=4u
+xch1 chn rstob ch1 vdd vss satdsm_clockgen_nand2 wn=4u wp=4u
 xch2 ch1 ch vdd vss satdsm_clockgen_inv wn=8u wp=16u        ; input and first-stage chopper gates
 xchbn q ch chbn vdd vss satdsm_clockgen_nor2 wn=1u wp=4u
 xchb1 chbn chb1 vdd vss satdsm_clockgen_inv wn=2u wp=4u
