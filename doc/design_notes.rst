@@ -535,7 +535,33 @@ Model bench
   the old reading.
 * **Chopper flip moves y1 a little.** The chopper's toggle at the start of
   phase 1 moves y1 by -0.69 mV at 380 mV and -0.33 mV near zero at tt. It is
-  counted in step_error_pct (0.19% at tt).
+  counted in step_error_pct (0.19% at tt). See the chopper drive below for
+  what it is made of.
+* **Chopper drives overlapped (R34).** chb was driven one inverter behind
+  ch, so ch led chb by 81 ps at tt and 121 ps at ss_cold, and on every
+  second toggle both input chopper states were above 0.35 V together for
+  152 ps at tt (207 ps at ss_cold, 213 ps at ss_hot), shorting the virtual
+  grounds. The drivers are now break-before-make: a NOR on each side holds
+  its phase low until the other has fallen at its driver output.
+  clockgen_timing's rows ``chop_overlap`` (none) and ``chop_skew`` (at most
+  0.5 ns) read 0 and 0.14 to 0.31 ns at the four corners and the six
+  crossings. The bare NOR pair left clockgen_timing without an operating
+  point at ss, -20 C, 1.08 V with bcs passives, so reset holds ch low
+  through a NAND after the NOR. A third NOR input did the same but delayed
+  ch's fall by 56 ps, which moved y1 by -0.79 mV at 380 mV instead of
+  -0.57 mV. Every other clock row kept its figure.
+* **What the y1 move is made of.** Read from int1_settle at tt with the old
+  and the new drivers and with the chopper held still by sources (a
+  diagnostic deck, not kept): near zero y1 moves by +/-0.26 to 0.30 mV at tt
+  (0.03 to 0.08 mV at ss_cold) with the sign of the previous decision. It
+  forms as pi and p2 open, before the chopper toggles, and is the same with
+  the chopper held, so it is charge injection, not the chopper. At large
+  levels the toggle adds a move toward zero: -0.31 mV at 380 mV after the
+  change (-0.33 mV before, -0.06 mV with the chopper held). It comes from
+  the toggle landing 0.2 to 0.4 ns after p1 rises, while the first OTA
+  recovers from Cs2 taking its kick off y1, and not from the overlap.
+  step_error_pct reads 0.147% at tt and 0.166% at ss_cold (0.166% and
+  0.202% before). Toggling ahead of p1 is the next step, not taken yet.
 * **int1_settle's g read 1.77e-3.** The value at the end of phase 2 carries
   an offset whenever the decision changes. The fit now uses what y1 keeps by
   the next phase 2 and one offset per decision, which gives 1.637e-3 at tt,
