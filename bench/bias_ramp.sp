@@ -24,9 +24,9 @@ vclk clk 0 0
 cwok ok 0 10f
 
 * SUPPLY DIP
-* Up in 5 us, then at 40 us a 100 ns dip to 1.00 V with 10 ns edges, through
+* Up in 20 us, then at 60 us a 100 ns dip to 1.00 V with 10 ns edges, through
 * 2 Ohm of supply resistance as from a shared rail.
-vsupd vsrcd 0 pwl(0 0 5u {vdd} 40u {vdd} 40.01u 1.0 40.11u 1.0 40.12u {vdd})
+vsupd vsrcd 0 pwl(0 0 20u {vdd} 60u {vdd} 60.01u 1.0 60.11u 1.0 60.12u {vdd})
 rsupd vsrcd vddd 2
 xbiasd vddd 0 pd vcm ib1d ib2d vcmid okdip satdsm_bias
 xld1d ib1d ib1d 0 0 sg13_lv_nmos w=2u l=1u
@@ -38,10 +38,12 @@ xffd qd qbd clk 0 okdip vddd 0 sg13g2_dfrbp_1
 cwokd okdip 0 10f
 
 * LATE VCM
-* Supply up in 5 us, VCM held at ground until 20 us, then up to its level in 10 us.
-vsupv vsrcv 0 pwl(0 0 5u {vdd})
+* Supply up in 10 us, VCM held at ground until 30 us, then up to its level in 10 us.
+* The three start-ups differ in speed, since simultaneous flips of the current
+* detectors early in the start-ups stopped runs with "timestep too small".
+vsupv vsrcv 0 pwl(0 0 10u {vdd})
 rsupv vsrcv vddv 0.5
-vcmsrcv vcmxv 0 pwl(0 0 20u 0 30u {vcm})
+vcmsrcv vcmxv 0 pwl(0 0 30u 0 40u {vcm})
 rvcmv vcmxv vcmv 50
 xbiasv vddv 0 pd vcmv ib1v ib2v vcmiv oklate satdsm_bias
 xld1v ib1v ib1v 0 0 sg13_lv_nmos w=2u l=1u
@@ -55,8 +57,8 @@ cwokv oklate 0 10f
 .control
 set num_threads=1
 save v(vdd) v(ok) vm1#branch v(vddd) v(okdip) v(vddv) v(oklate) v(vcmv)
-* At 1e-4 the runs stopped with "timestep too small" where the current detector
-* flips back early in a fast start-up, at points that moved with every change.
+* At 1e-4 the runs stopped with "timestep too small" where the current detectors
+* flip back early in the start-ups, at points that moved with every change.
 option reltol=1e-3
 tran 10n 230u 0 20n
 meas tran ifin avg vm1#branch from=125u to=130u
@@ -87,8 +89,8 @@ let hyst = (okv - fallv)*1e3
 
 * dip: lowest bias_ok against its supply from the dip to 2 us after it
 let okdn = v(okdip)/v(vddd)
-meas tran dipsup min v(vddd) from=39u to=43u
-meas tran dipmin min okdn from=39.9u to=42.2u
+meas tran dipsup min v(vddd) from=59u to=63u
+meas tran dipmin min okdn from=59.9u to=62.2u
 let dipheld = 0
 if dipmin > 0.5
   let dipheld = 1
@@ -96,7 +98,7 @@ end
 
 * late VCM: VCM when bias_ok rises
 let okvh = v(oklate) - 0.5*v(vddv)
-meas tran tokv when okvh=0 rise=1 from=5u
+meas tran tokv when okvh=0 rise=1 from=10u
 meas tran vcmok find v(vcmv) at=$&tokv
 
 echo "ok_vdd_v = $&okv"
