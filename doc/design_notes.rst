@@ -258,10 +258,21 @@ commit that adds the section.
   output current at a 0.97 V trip was 88.6% of its value at 1.32 V, and the
   core's own current 89.8%: DIBL of the weak-inversion K devices with L =
   4 um. L = 8 um on every NMOS on vbn gave 90.4%, and L = 4 um on every PMOS
-  on vbp 91.2% (the lowest crossing; 91.9 to 97.3% elsewhere). The output
-  current at tt moved from 20.18 to 20.42 uA. The larger gates slow the
-  start-up: bias_start reads 0.585 us at tt and 0.732 us at ss_cold (0.24 us
-  before), under its 1 us.
+  on vbp 91.2% (the lowest crossing; 91.9 to 97.3% elsewhere). The larger
+  gates slow the start-up: bias_start reads 0.59 us at tt and 0.74 us at
+  ss_cold (0.24 us before), under its 1 us.
+* **ota_gain_edge lost 0.03 dB at ss_hot.** The long devices moved the bias
+  current by -1.2% at tt, +0.8% at ss_hot and -1.5% at ff_hot, and in the
+  clean-clone CI run of commit 78d18b8 the first OTA's gain at the swing edge
+  read 59.99 dB at ss_hot against 60 dB (60.02 dB before). The core resistor
+  is now 0.8% longer (49.4 um, and the detector's replica 59.5 um), which
+  brings ss_hot back to its old current: ibias1 reads 19.72, 13.60, 21.07
+  and 29.58 uA at tt, ss_cold, ss_hot and ff_hot (bias_start), against 20.18,
+  13.77, 21.14 and 30.37 uA in the first cut. In the model bench on a copy
+  with this resistor, ota_gain_edge read 60.05 dB at ss_hot and sndr
+  72.32 dB at ff_hot (72.04 dB in that CI run). The gain at the swing edge
+  keeps almost no margin; the output stage's Vdsat (ota_targets in
+  signoff/pending) is what would give it some.
 * **Power-down leakage of the trip comparators.** With the first stage's
   output pulled low in power-down, each comparator's PMOS load mirrored the
   pair's leakage into it, 0.22 uA a comparator at ff_hot, and pd_current
@@ -303,6 +314,10 @@ Integrators and whole circuit
   - Attempt 1: 20 um virtual-ground switches gave 1.22% at tt and 15.65%
     at ss_cold, slightly worse than 10 um, which stay with a true comment
     (947 Ohm at 0.45 V at ss_cold, 0.5 ns with Cs2).
+  - Attempt 2, a bench copy not kept: int2's OTA fed from the first
+    OTA's 20 uA bias output instead of its own 10 uA. The error from 20 ns
+    at ss_cold falls to 0.574% (20.3 ns to 0.5%), still over 0.5%, at about
+    twice int2's OTA current, which the 5.2 mW power row does not allow.
 
   Doubling int2's current would add about 1.3 mW and break the 5.2 mW row
   (an estimate, not simulated). An OTA variant with Cm1 scaled to int2's gm,
@@ -589,9 +604,9 @@ Recorded runs outside CI
 
 These runs are too long for CI and are repeated with the Makefile targets
 named below. Every figure is from the schematic. The seeds ran on a copy
-whose circuits and int_reset bench equal those of commit 592293a, the slow
-ramp and the crossings on a copy equal to commit e3a2e05 but for
-signoff/pending.
+whose circuits and int_reset bench equal those of commit 592293a, before the
+supply trip and the long bias devices, and were not run again. The slow ramp
+and the crossings ran on the commits that their entries name.
 
 * **Reset over 30 mismatch seeds (make reset-seeds, run with -j 3 and -j 2
   beside other work).** At ss_cold (88 CPU minutes) 29 runs gave figures,
@@ -604,17 +619,27 @@ signoff/pending.
   2.8 and 3.0 mV. The second integrator's common mode during reset sits 19
   to 47 mV from VCM at ss_cold and 6 to 11 mV at ff_hot, which no row
   judges.
-* **Slow supply ramp (make slow-ramp).** The whole circuit at tt, PD held
-  low, VDDA, VDDD and the references ramped from zero over 10 us, the clock
-  swinging with VDDD: the supply detector tripped at 8.10 us (0.97 V),
-  VALID rose 1.16 us later (9.25 us, 1.11 V), and before the trip VALID
-  never passed 12% of the supply. Over the 128 cycles after VALID the
-  bitstream mean is 0.31% of full scale from the 0.3 input. The run took
-  22 CPU minutes, and its first attempt ran through.
-* **Crossings (make crossings, 43 CPU minutes).** Each block's shortest
-  bench at the crossings that the four corners leave out. Supplies in V,
-  temperatures in C, passives as the kit's corner names. The OTA phase
-  margins are the worst over the three loads.
+* **Slow supply ramp (make slow-ramp, commit c65cacb).** The whole circuit
+  at tt, PD held low, VDDA and VDDD ramped from zero over 10 us, the
+  references and the input brought to their levels once the supply passes
+  0.8 V, the clock swinging with VDDD: the supply trip released BIAS_OK at
+  8.12 us (0.975 V), VALID rose 1.18 us later (9.30 us, 1.12 V), and before
+  the trip VALID never passed 12% of the supply. Over the 128 cycles after
+  VALID the bitstream mean is 0.31% of full scale from the 0.3 input. The
+  run took 29 CPU minutes beside other simulations, and its first attempt
+  ran through. The first cut's run, with the references following the
+  supply all the way up, tripped at 0.97 V on vbn; that ramp would now pass
+  the trip as soon as its comparator ran (see the supply trip above).
+* **Crossings (make crossings, 84 CPU minutes, 16 minutes of wall time).**
+  Each block's shortest bench at the crossings that the four corners leave
+  out, run on commit c65cacb (the supply trip, the sequencer's clock stop
+  and the break-before-make chopper drives in). bias_ramp stopped with
+  "timestep too small" at ss, -20 C, 1.08 V, bcs in that run, so its rows
+  come from bias_ramp as of commit 6b2f52c, whose side start-ups differ in
+  speed, run at all six crossings. Supplies in V, temperatures in C,
+  passives as the kit's corner names. The OTA phase margins are the worst
+  over the three loads. The table of the first cut, before these changes,
+  is in the history of this file.
 
   .. list-table::
      :header-rows: 1
@@ -627,19 +652,19 @@ signoff/pending.
        - ss, -20, 1.08, bcs
        - ff, 85, 1.32, wcs
      * - ota_pm (deg, at least 50)
-       - 74.7
-       - 71.1
-       - 54.0
-       - 67.9
+       - 74.0 (**no operating point** at 0.5 pF)
+       - 71.2
+       - 54.1
+       - 68.4
        - 57.2
-       - 73.1
+       - 73.3
      * - ota_cm_pm (deg, at least 45)
-       - 104
+       - 123
        - 130
        - 130
-       - 55.2
-       - 127
-       - 114
+       - 53.5
+       - 128
+       - 113
      * - clock_gap (ns, at least 0.3)
        - 0.51
        - 0.55
@@ -655,12 +680,19 @@ signoff/pending.
        - 0.34
        - 0.45
      * - chop_margin, select_margin (ns, at least 0)
-       - 0.69, 1.65
-       - 0.74, 1.60
-       - 0.71, 1.23
-       - 0.47, 0.93
-       - 1.15, 2.13
-       - 0.50, 1.11
+       - 0.76, 1.65
+       - 0.81, 1.60
+       - 0.78, 1.23
+       - 0.52, 0.93
+       - 1.24, 2.13
+       - 0.55, 1.11
+     * - chop_skew (ns, at most 0.5), chop_overlap (ns, none)
+       - 0.19, 0
+       - 0.21, 0
+       - 0.20, 0
+       - 0.14, 0
+       - 0.31, 0
+       - 0.14, 0
      * - comparator_resolve (ns, at most 10)
        - 2.44
        - 1.32
@@ -669,69 +701,84 @@ signoff/pending.
        - 3.10
        - 0.62
      * - bias_start (us, at most 1)
-       - 0.45
-       - 0.33
-       - 0.20
-       - 0.24
-       - **BIAS_OK never rises**
-       - 0.10
-     * - bias_ok_supply (V, at least 0.9)
-       - 1.03
-       - 1.06
-       - 0.95
-       - **0.88**
-       - **no trip**
-       - **0.85**
+       - 0.69
+       - 0.51
+       - 0.64
+       - 0.59
+       - 0.64
+       - 0.41
+     * - bias_ok_supply (V, 0.9 to 1.0)
+       - 0.970
+       - 0.967
+       - 0.966
+       - 0.969
+       - 0.970
+       - 0.966
      * - bias_ok_current (%, at least 90)
-       - 90.5
-       - 92.9
-       - 95.9
-       - **87.2**
-       - **no trip**
-       - **87.4**
+       - 91.2
+       - 91.9
+       - 97.3
+       - 92.5
+       - 96.6
+       - 93.2
+     * - bias_ok_hysteresis (mV, at least 40)
+       - 52.3
+       - 55.2
+       - 53.7
+       - 51.4
+       - 51.0
+       - 52.1
+     * - bias_ok_dip (held), bias_ok_vcm (V, at least 0.3)
+       - held, 0.468
+       - held, 0.465
+       - held, 0.379
+       - held, 0.466
+       - held, 0.381
+       - held, 0.465
      * - cmfb_from_rails (mV, at most 20)
-       - 5.3
+       - 5.4
        - 1.5
-       - 0.9
-       - 0.9
+       - 1.0
+       - 0.8
        - 2.6
-       - 1.1
+       - 1.0
      * - reset_cm (mV, at most 20), reset_swing (mV)
-       - 2.0, 555
-       - 2.0, 560
-       - 5.5, 392
-       - 7.1, 396
-       - 15.9, 545
-       - 5.1, 564
+       - 10.2, 549
+       - 3.0, 397
+       - 5.8, 543
+       - 4.1, 550
+       - 0.2, 524
+       - 6.9, 401
      * - pd_current (uA, at most 2)
-       - **no operating point**
-       - 0.07
-       - 1.42
-       - 0.09
-       - **no operating point**
-       - 1.66
+       - 0.011
+       - 0.14
+       - 1.52
+       - 0.11
+       - 0.009
+       - 1.77
+     * - pd_current_digital (uA, at most 0.5)
+       - 0.006
+       - 0.007
+       - 0.26
+       - 0.026
+       - 0.006
+       - 0.31
 
-  Misses, all listed in signoff/pending and not mended yet:
+  BIAS_OK now rises between 0.966 and 0.970 V with at least 91.2% of the
+  final current at every crossing, so the misses of the first cut's table
+  (BIAS_OK never rising at ss, -20 C, 1.08 V, bcs, and rising at 0.85 to
+  0.88 V with 87% of the current at two ff crossings) are gone, and so is
+  pd_current's missing operating point at ss, -20 C. Misses, listed in
+  signoff/pending and not mended yet:
 
-  - At ss, -20 C, 1.08 V with bcs passives the bias starts (18.2 uA in the
-    first branch) but BIAS_OK never rises, in bias_start and in the 100 us
-    ramp of bias_ramp, so the sequencer would never release the
-    integrators. In a copy of bias_ramp that also saves the detector nodes,
-    at the end of the ramp the supply detector's divider gives
-    393.1 mV against vbn's 394.6 mV, so the detector stays just short of
-    tripping (ns at 0.45 V), while the current detector's output sits at
-    0.73 V, also undecided. vbn, the detector's reference, rises with the
-    larger current of the bcs resistors and the cold ss threshold, which
-    the 0.37 divider ratio does not follow. At the four corners the
-    detector trips at 0.95 to 1.06 V.
-  - With ff devices at -20 C and 1.32 V, and at 85 C with wcs passives,
-    BIAS_OK rises at 0.88 and 0.85 V with the bias at 87% of its final
-    current, below the 0.9 V and 90% of the bias_ok rows.
-  - The delayed phases open 0.24 ns after the early ones with ff devices at
-    -20 C and 1.32 V, below clock_delay's 0.3 ns.
-  - pd_current's deck finds no operating point at ss, -20 C (1.32 V with
-    wcs passives, 1.08 V with bcs), so the power-down current there is not
-    measured.
+  - The delayed phases open 0.240 ns after the early ones with ff devices
+    at -20 C and 1.32 V, below clock_delay's 0.3 ns. Replacing the rsil
+    delay resistor with rppd (+170 ppm/K) is the first thing to try.
+  - ota_loop's four-copy deck finds no operating point at ss, -20 C,
+    1.32 V, wcs with 0.5 pF ("Transient op failed, timestep too small").
+    The same deck gave 74.7 deg there before the bias devices were
+    lengthened, and gives 75.1 and 74.0 deg at 1 and 1.5 pF now. See also
+    the ota_loop_op row of signoff/pending.
 
 Build and CI
 ------------

@@ -7,9 +7,12 @@ differential full scale, from a 1.2 V supply (1.08 to 1.32 V, -20 to 85 C),
 with a power-down pin and a VALID flag after wake-up. The reference pair, the
 common-mode reference and the 20 MHz clock come from outside.
 
-This release is the second cut on transistors: the first OTA is chopped at
-fs/2 and its output common mode is held by a servo on the CMFB's set point.
-Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices
+This release is the third cut on transistors. The second cut chopped the first
+OTA at fs/2 and held its output common mode with a servo on the CMFB's set
+point. The third makes wake-up and power-down hold at every crossing of process,
+supply, temperature and passives: a supply trip measured against VCM with
+hysteresis, a sequencer whose clock PD stops, and break-before-make chopper
+drives. Every block is a hand-written SPICE subcircuit on the kit's sg13_lv devices
 and cap_cmim capacitors, the wake-up sequencer is SystemVerilog synthesised to
 the kit's standard cells, and nothing is drawn yet.
 
@@ -62,17 +65,26 @@ same cells at half bias current with its chopper held.
 | VSS | ground | 0 V | ground and substrate |
 | VINP, VINN | input | VCM +/- 0.25 V | differential input, 1 Vpp differential full scale |
 | VREFP, VREFN | input | 0.80 V, 0.30 V | DAC references |
-| VCM | input | 0.55 V | common-mode reference |
+| VCM | input | 0.55 V | common-mode reference, and the supply trip's reference |
 | CLK | input | CMOS | 20 MHz sampling clock, 50% duty |
 | PD | input | CMOS | power-down, active high |
 | DOUT | output | CMOS | bitstream, 1 for positive, stable at the falling edge of CLK |
 | VALID | output | CMOS | high once DOUT is valid after wake-up |
 
 CLK high is phase 1 and CLK low phase 2. After PD falls, the bias starts,
-BIAS_OK rises once the bias current and the supply are both high enough,
-and the sequencer releases the integrators 20 cycles later and raises VALID
-4 cycles after that. While BIAS_OK is low the replica sets vbcm, after it the
-servo holds it.
+BIAS_OK rises once the bias current has settled and VDDA is above the supply
+trip, and the sequencer releases the integrators 20 cycles later and raises
+VALID 4 cycles after that. While BIAS_OK is low the replica sets vbcm, after
+it the servo holds it. PD stops the sequencer's clock, so nothing toggles on
+VDDD in power-down.
+
+The supply trip compares a resistor divider of VDDA with VCM. It rises at
+0.97 V and falls at 0.91 to 0.92 V at every corner and crossing (bias_ramp,
+schematic), so a dip of the supply to 1.00 V leaves a running modulator
+awake. The trip holds only with VCM at its level: VCM must reach 0.55 V
+before VDDA passes 0.9 V, as from a reference that regulates from there. If
+VCM arrives after VDDA, BIAS_OK waits until VCM is above 0.3 to 0.35 of VDDA.
+References that follow VDDA from zero all the way up pass the trip early.
 
 ## Results
 
