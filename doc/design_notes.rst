@@ -261,18 +261,24 @@ commit that adds the section.
   on vbp 91.2% (the lowest crossing; 91.9 to 97.3% elsewhere). The larger
   gates slow the start-up: bias_start reads 0.59 us at tt and 0.74 us at
   ss_cold (0.24 us before), under its 1 us.
-* **ota_gain_edge lost 0.03 dB at ss_hot.** The long devices moved the bias
-  current by -1.2% at tt, +0.8% at ss_hot and -1.5% at ff_hot, and in the
-  clean-clone CI run of commit 78d18b8 the first OTA's gain at the swing edge
-  read 59.99 dB at ss_hot against 60 dB (60.02 dB before). The core resistor
-  is now 0.8% longer (49.4 um, and the detector's replica 59.5 um), which
-  brings ss_hot back to its old current: ibias1 reads 19.72, 13.60, 21.07
-  and 29.58 uA at tt, ss_cold, ss_hot and ff_hot (bias_start), against 20.18,
-  13.77, 21.14 and 30.37 uA in the first cut. In the model bench on a copy
-  with this resistor, ota_gain_edge read 60.05 dB at ss_hot and sndr
-  72.32 dB at ff_hot (72.04 dB in that CI run). The gain at the swing edge
-  keeps almost no margin; the output stage's Vdsat (ota_targets in
-  signoff/pending) is what would give it some.
+* **ota_gain_edge lost 0.03 dB at ss_hot (open).** The long devices moved
+  the bias current by -1.2% at tt, +0.8% at ss_hot and -1.5% at ff_hot
+  (ibias1 19.95, 13.75, 21.31 and 29.93 uA at tt, ss_cold, ss_hot and ff_hot
+  in bias_start, against 20.18, 13.77, 21.14 and 30.37 uA in the first cut),
+  and in the clean-clone CI run of commit 78d18b8 the first OTA's gain at the
+  swing edge read 59.99 dB at ss_hot against 60 dB (60.02 dB before). The
+  same run gives sndr 72.04 dB at ff_hot (72.14 dB before).
+
+  - Attempt 1: a core resistor 0.8% longer (49.4 um, its replica 59.5 um)
+    brought ss_hot back to its old current. The model bench on a copy read
+    60.05 dB at ss_hot and sndr 72.32 dB at ff_hot, but in the clean-clone
+    CI run of commit 31a91cd the model's OTA deck found no operating point
+    at ss_cold (gmin and source stepping and the transient fallback all
+    failed), so the model and modulator benches gave no figure there. The
+    resistor went back to 49 um.
+
+  The row stands in signoff/pending. The output stage's Vdsat (ota_targets
+  in signoff/pending) is the lever that would give it margin.
 * **Power-down leakage of the trip comparators.** With the first stage's
   output pulled low in power-down, each comparator's PMOS load mirrored the
   pair's leakage into it, 0.22 uA a comparator at ff_hot, and pd_current

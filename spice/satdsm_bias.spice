@@ -63,7 +63,7 @@ xmn2e vbk vbn rs vss sg13_lv_nmos w=16u l=8u
 xmn2f vbk vbn rs vss sg13_lv_nmos w=16u l=8u
 xmn2g vbk vbn rs vss sg13_lv_nmos w=16u l=8u
 xmn2h vbk vbn rs vss sg13_lv_nmos w=16u l=8u
-xrs rs vss vss rppd w=1u l=49.4u                        ; 10 uA at tt
+xrs rs vss vss rppd w=1u l=49u                        ; 10 uA at tt
 cwvbp vbp vss 5f
 cwvbn vbn vss 5f
 cwrs rs vss 3f
@@ -113,7 +113,7 @@ xcde nc vbn rd vss sg13_lv_nmos w=16u l=8u
 xcdf nc vbn rd vss sg13_lv_nmos w=16u l=8u
 xcdg nc vbn rd vss sg13_lv_nmos w=16u l=8u
 xcdh nc vbn rd vss sg13_lv_nmos w=16u l=8u
-xrd rd vss vss rppd w=1u l=59.5u                        ; 20% above the core resistor
+xrd rd vss vss rppd w=1u l=59u                        ; 20% above the core resistor
 xcdoff nc pd vss vss sg13_lv_nmos w=0.5u l=0.13u
 cwnc nc vss 3f
 

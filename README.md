@@ -229,9 +229,14 @@ Runs recorded outside CI, each in the design notes with its figures:
     make slow-ramp     # the whole circuit through a 10 us supply ramp with PD low, at tt
 
 Their configuration, signoff/recorded/satdsm_recorded.toml, adds the crossing
-corners and the slow-ramp bench to signoff/satdsm.toml. The crossings found
-corners where BIAS_OK never rises or rises early and where clock_delay is
-short; they are listed in signoff/pending and not mended yet.
+corners and the slow-ramp bench to signoff/satdsm.toml. On this release make
+crossings took 16 minutes of wall time and 84 of CPU, and make slow-ramp 29
+minutes of CPU; make reset-seeds took about 170 minutes of CPU on the second
+cut and was not run again. In the last crossings run every bias_ok row is met
+at every crossing (BIAS_OK rises at 0.966 to 0.970 V with at least 91.2% of
+the bias current). clock_delay at ff, -20 C, 1.32 V (0.240 ns) and ota_loop's
+operating point at ss, -20 C, 1.32 V with 0.5 pF stay listed in
+signoff/pending.
 
 ## Layout of the repository
 
