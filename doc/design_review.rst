@@ -339,9 +339,12 @@ measured on the first cut.
        four input chopper switches conducted together for about 120 ps at
        ss_cold and shorted the virtual grounds.
      - medium
-     - See the clock generator's chopper drivers and the design notes.
-     - Project rows on the skew between ch and chb in clockgen_timing at
-       every corner.
+     - Break-before-make drivers: a NOR on each side holds its phase low
+       until the other phase has fallen at its driver output, and reset
+       holds ch low through a NAND. Both states are off for 0.14 to 0.31 ns
+       after each toggle.
+     - Project rows ``chop_overlap`` (none) and ``chop_skew`` (at most
+       0.5 ns) in clockgen_timing at every corner, and the crossings table.
    * - R35
      - The second integrator's 10 um virtual-ground switches were claimed to
        be under 500 Ohm at 0.45 V at ss_cold; they are about 950 Ohm. No row

@@ -23,7 +23,7 @@ the kit's standard cells, and nothing is drawn yet.
   VREFP/VREFN -TG-+            +--[ OTA ]-- y1 --TG--+              +--[ OTA ]-- y2 --> StrongARM --> SR --> DOUT
                        Ci1 2p, SC CMFB, servo      VREFP/VREFN TG    Ci2 1p, SC CMFB, servo            |
                   Cg: y2 -> first integrator (resonator g = 1.6e-3) <-------------------------+   D -> DAC select
-  satdsm_bias: beta multiplier, start-up, VCMI, BIAS_OK (current and supply)   -> OTAs, CMFB
+  satdsm_bias: beta multiplier, start-up, VCMI, BIAS_OK (current, supply trip against VCM)   -> OTAs, CMFB
   satdsm_clockgen: CLK, PD -> non-overlapping and delayed phases, comparator clock, DAC select, chopper phase
   satdsm_sequencer (standard cells): PD, BIAS_OK -> integrator reset release, VALID
 ```
@@ -91,117 +91,109 @@ References that follow VDDA from zero all the way up pass the trip early.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit 0e90002. Its `signoff run signoff/satdsm.toml` ended
-SIGNOFF OPEN with 48 of 50 items met and 3 of 3 planted faults caught; the two
-rows that failed (other_noise, clock_delay_max) are the two specification rows
-in signoff/pending. The model rows come from the real-number model with the OTA
-gain, feedback factor, settling table, resonator coefficient and Cs1 simulated
-on the schematic at each corner; its noise terms are estimates from .noise,
-because ngspice has no periodic noise analysis. A row shows the worst corner.
+clean clone of commit 78d18b8 with an empty HOME. Its circuits, benches and
+configuration equal those of this release; the commits after it change
+signoff/pending and the documents, and a resistor that was tried and taken
+back (see the design notes). That run's `signoff run signoff/satdsm.toml`
+met 54 of 58 items and caught 3 of 3 planted faults, and ended SIGNOFF FAIL
+because ota_gain_edge (59.99 dB at ss_hot) was not listed yet. The four
+rows that failed (other_noise, int2_step_620, ota_gain_edge,
+clock_delay_max) are the four specification rows in signoff/pending now.
+The model rows come from the real-number model with the OTA gain, feedback
+factor, settling table, resonator coefficient and Cs1 simulated on the
+schematic at each corner; its noise terms are estimates from .noise, because
+ngspice has no periodic noise analysis. A row shows the worst corner.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| ota_pm, 0.5 to 1.5 pF, both chopper states, both bias settings | at least 50 deg | 58.4 deg (ff_hot, 1.5 pF) | met |
-| ota_cm_pm | at least 45 deg | 99.0 deg (ff_hot) | met |
-| ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 57.6 dB (tt) | met |
-| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.1 ns (ss_cold), 7.9 ns at ff_hot | met |
-| bias_start | at most 1 us | 0.24 us (ss_cold) | met |
-| wake_valid, VALID after PD release | at most 2 us | 1.60 us (ss_cold) | met |
-| wake_cm, first integrator common mode at VALID | at most 20 mV | 6.55 mV (ff_hot), 0.42 mV at ss_cold | met |
-| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (0.31% at ss_cold) | met |
-| transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% | met |
-| power at tt | at most 5.2 mW | 4.60 mW | met |
-| pd_current at ff_hot | at most 2 uA | 1.66 uA | met |
-| agreement, transistors against model | at most 2% FS | 0.78% (ss_cold and ss_hot), 0 at tt and ff_hot | met |
-| sndr, model, lowest bin's mean of 16 seeds | at least 72 dB | 72.14 dB (ff_hot, bin 61), 72.55 dB at tt | met |
-| sndr_stretch, model | at least 75 dB | 72.14 dB | stretch, printed |
-| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 66, 0 | met |
-| flow_setup, flow_hold, flow_route | slack at least 0, no violation | 9.07 ns, 0.128 ns, 0 | met |
+| ota_pm, 0.5 to 1.5 pF, both chopper states, both bias settings | at least 50 deg | 58.9 deg (ff_hot, 1.5 pF) | met |
+| ota_cm_pm | at least 45 deg | 98.6 deg (ff_hot, 0.5 pF) | met |
+| ota_psrr at 100 kHz, 30 mismatch samples | at least 40 dB | 54.4 dB (tt, sample 19) | met |
+| int1_settle, 200 mV step to 0.5% | at most 20 ns | 13.6 ns (ss_cold), 7.9 ns at ff_hot | met |
+| bias_start | at most 1 us | 0.73 us (ss_cold) | met |
+| wake_valid, VALID after PD release | at most 2 us | 1.55 us (ss_hot), 1.45 us at tt and ff_hot | met |
+| wake_cm, first integrator common mode at VALID | at most 20 mV | 9.0 mV (ff_hot), 0.32 mV at ss_cold | met |
+| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (ss_hot), 0.31% at tt and ff_hot | met |
+| transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% (+0.7), 0.31% (-0.7) | met |
+| power at tt | at most 5.2 mW | 4.56 mW | met |
+| pd_current at ff_hot, VDDA | at most 2 uA | 1.76 uA | met |
+| agreement, transistors against model | at most 2% FS | 0 at every corner | met |
+| sndr, model, lowest bin's mean of 16 seeds | at least 72 dB | 72.04 dB (ff_hot), 72.40 dB at tt | met |
+| sndr_stretch, model | at least 75 dB | 72.04 dB | stretch, printed |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 70, 0 | met |
+| flow_setup, flow_hold, flow_route | slack at least 0, no violation | 9.04 ns, 0.127 ns, 0 | met |
 
 Project rows beside the specification's:
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.646e-3 to 1.658e-3 | met |
+| resonator_g (int1_settle) and model_g (model bench) | 1.44e-3 to 1.76e-3 | 1.634e-3 to 1.654e-3 | met |
 | int1_step_330, _380, _430, largest error after 20 ns | at most 0.5% | 0.20% (ss_cold, 0.43 V) | met |
-| int1_step_error, each y1 step against 0.5(x - v) less g y2 | at most 1% | 0.24% (ff_hot) | met |
-| ota_gain_edge, model, gain at +/- 0.37 V per side | at least 60 dB | 60.02 dB (ss_hot) | met |
+| int1_step_error, each y1 step against 0.5(x - v) less g y2 | at most 1% | 0.23% (ff_hot) | met |
+| int2_step_620, second integrator's error after 20 ns at its largest step | at most 0.5% | 14.1% (ss_cold), 1.16% at tt, 3.87% at ss_hot, 0.07% at ff_hot | missed, pending |
+| ota_gain_edge, model, gain at +/- 0.37 V per side | at least 60 dB | 59.99 dB (ss_hot) | missed, pending |
 | other_noise, model noise besides quantization and kT/C at ff_hot | at most 8 uV | 14.49 uV (7.6 to 11.8 uV elsewhere) | missed, pending |
 | clock_gap, clock_gap_max | 0.3 to 1 ns | 0.37 to 0.88 ns | met |
 | clock_delay, clock_delay_max | 0.3 to 0.5 ns | 0.31 ns (ff_hot) to 0.58 ns (ss_hot) | clock_delay_max missed, pending |
-| chop_margin, chop_flips, chop_reset | at least 0 ns, 5 flips, cleared | 0.50 ns (ff_hot), 5, cleared | met |
-| select_margin, clock_pd | at least 0 ns, gated | 0.98 ns, gated | met |
+| chop_margin, chop_flips, chop_reset | at least 0 ns, 5 flips, cleared | 0.55 ns (ff_hot), 5, cleared | met |
+| chop_overlap, chop_skew, both chopper states on, and both off | none, at most 0.5 ns | none, 0.31 ns (ss_hot) | met |
+| select_margin, clock_pd | at least 0 ns, gated | 0.98 ns (ff_hot), gated | met |
 | comparator_resolve, comparator_sign | at most 10 ns, right sign | 3.10 ns (ss_cold) | met |
-| bias_ok_current, bias_ok_supply, bias_ok_glitches | at least 90%, 0.9 V, one edge | 90.5%, 0.95 V, one | met |
+| bias_ok_supply, bias_ok_supply_max, supply when BIAS_OK rises | 0.90 to 1.00 V | 0.966 (ff_hot) to 0.969 V (ss_cold) | met |
+| bias_ok_current, bias_ok_glitches | at least 90%, one edge | 92.9% (ff_hot), one | met |
+| bias_ok_hysteresis, rise less fall of the supply trip | at least 40 mV | 51.3 mV (tt) | met |
+| bias_ok_dip, 100 ns dip of the supply to 1.00 V | BIAS_OK held | held at every corner | met |
+| bias_ok_vcm, VCM when BIAS_OK rises with VCM late | at least 0.3 V | 0.38 V (ss_hot) | met |
+| pd_current_digital at ff_hot, VDDD | at most 0.5 uA | 0.32 uA | met |
 | cmfb_from_rails, cmfb_from_rails_high | at most 20 mV | 6.15 mV (ss_cold, from the supply) | met |
-| reset_cm, reset_swing | at most 20 mV, 740 mV | 8.1 mV (ff_hot), 555 mV (tt) | met |
-| cm_swing, outputs held at +/- 0.37 V per side | at most 10 mV | 9.30 mV (ss_cold) | met |
-| cm_seeds, the same over 30 seeds at tt | at most 10 mV | 8.74 mV | met |
-| cm_opposite_rail, power-up with vbcm from ground (ss_cold) | at most 20 mV | 0.61 mV | met |
+| reset_cm, reset_swing | at most 20 mV, 740 mV | 8.4 mV (ff_hot), 537 mV (ss_cold) | met |
+| cm_swing, outputs held at +/- 0.37 V per side | at most 10 mV | 9.29 mV (ss_cold) | met |
+| cm_seeds, the same over 30 seeds at tt | at most 10 mV | 7.25 mV | met |
+| cm_opposite_rail, power-up with vbcm from ground (ss_cold) | at most 20 mV | 0.56 mV | met |
 | cm_step_settle, common mode within 1 mV of an unkicked copy after a 15 mV kick | at most 10 ns | 8.6 ns (ss_cold) | met |
-| cm_step_overshoot | at most 25% | 3.5% (ff_hot), none at tt | met |
+| cm_step_overshoot | at most 25% | 3.6% (ff_hot), none at tt | met |
 
 The three planted faults (sequencer reset from PD alone, bias start-up
-device left open, resonator outputs swapped) each fail their row in that run (faults 3 of 3). signoff/pending lists
-every unmet row and every part not built yet, each with its reason.
+device left open, resonator outputs swapped) each fail their row in that run
+(faults 3 of 3). signoff/pending lists every unmet row and every part not
+built yet, each with its reason.
 
 ## Whole-circuit runs
 
 The modulator bench runs the whole circuit from power-up with PD held,
 releases PD at 0.2 us, and records 256 cycles after VALID at a DC input.
 Beside it, at 0.3 of full scale, the model bench's OTA deck and resonator
-transient run at the same corner (the resonator transient at reltol 1e-3, in
-about a third of the model bench's time), and the model then runs the same 256
-cycles from the same reset release. Figures and CPU time (one thread each) in the
-same run:
+transient run at the same corner, and the model then runs the same 256
+cycles from the same reset release. Figures and CPU time (one thread each) in
+the same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt, 0.3 | 1.45 | 4.47 | 0.47 | 4.60 | 0 | 24.1 min |
-| tt, -0.7 | 1.45 | 8.64 | 0.47 | 4.59 | not run | 21.6 min |
-| tt, +0.7 | 1.45 | 8.74 | 0.47 | 4.59 | not run | 21.5 min |
-| ss_cold, 0.3 | 1.60 | 0.42 | 0.31 | 2.49 | 0.78 | 26.7 min, one attempt stopped |
-| ss_hot, 0.3 | 1.55 | 4.37 | 0.47 | 3.78 | 0.78 | 24.7 min |
-| ff_hot, 0.3 | 1.40 | 6.55 | 0.47 | 7.97 | 0 | 24.1 min |
+| tt, 0.3 | 1.45 | 5.33 | 0.31 | 4.56 | 0 | 35.4 min |
+| ss_hot, 0.3 | 1.55 | 3.20 | 0.47 | 3.79 | 0 | 35.6 min |
+| ff_hot, 0.3 | 1.45 | 9.00 | 0.31 | 7.87 | 0 | 36.2 min |
+
+The ss_cold run (VALID at 1.50 us, 0.32 mV) and the two transfer points
+(0.31% at -0.7, 0.47% at +0.7) are in the tables above; their other figures
+were not kept from that run.
 
 ngspice still stops some of these runs with "timestep too small" at a point
 that moves with any change of method, step or shunt (see the design notes).
 The bench then repeats the run with more damping (xmu 0.3), then with Gear
-integration and a 2 ns and a 1 ns maximum step, and says so. In this run only
-the first attempt at ss_cold stopped, at 1.53 us. The CPU time of the 0.3
-runs includes the model's characterisation beside them (about 3 minutes).
+integration and a 2 ns and a 1 ns maximum step, and says so.
 
 ## CPU time
 
-The same run took 35 minutes of wall time and 235 minutes of CPU on 8 cores
-(the whole of `.ci/run`, measured by /usr/bin/time), against the 150 minutes
-of CPU that the project aims at. On a machine with 2 cores it would need
-about 118 minutes, at the edge of CI's 120. An earlier run of commit 592293a
-gave the same figures in 274 minutes of CPU while other simulations ran
-beside it. The long benches, in CPU minutes summed over their corners and
-points:
-
-| Bench | Runs | CPU |
-|---|---|---|
-| modulator | 6 | 143 |
-| model | 4 | 23.3 |
-| int1_settle | 4 | about 18 |
-| int_reset | 4 | about 10 |
-| cm_swing (with 30 seeds) | 34 | about 6 |
-| clockgen_timing | 4 | about 4.6 |
-| ota_psrr (30 seeds) | 30 | about 3.6 |
-| ota_loop | 12 | about 3.0 |
-| cm_step | 4 | about 2.8 |
-| cmfb_rails | 4 | about 2.3 |
-| cm_wake | 1 | about 2.3 |
-
-The modulator and model figures are the benches' own cpu_s in that run. The
-others marked "about" are the spans of their run folders in the same run,
-one thread each. The planted faults took 5.8 minutes of wall time. Without
-a stopped attempt the six whole-circuit runs still take about 140 minutes,
-because each of the 1054 PSP devices is evaluated at every Newton iteration
-whether it switches or not, so the 150-minute aim cannot be met while the
-whole circuit runs on transistors at every corner (see the design notes).
+That run took 60 minutes of wall time and 373 minutes of CPU on 8 cores (the
+whole of `.ci/run`, measured by /usr/bin/time), of which signoff's spec
+checks took 49.5 minutes of wall time and the planted faults 10.4, while
+other simulations of ours ran beside it for its first half. That is against
+the 150 minutes of CPU that the project aims at; on a machine with 2 cores
+it would need well over CI's 120 minutes. Without a stopped attempt the six
+whole-circuit runs take about 140 minutes of CPU on their own, because each
+PSP device is evaluated at every Newton iteration whether it switches or
+not, so the 150-minute aim cannot be met while the whole circuit runs on
+transistors at every corner (see the design notes).
 
 ## Sign-off
 
