@@ -102,8 +102,9 @@ cwvref vref vss 3f
 cwba ba vss 3f
 
 * CURRENT DETECTOR
-* A replica of the K branch with a larger resistor sinks less than the
-* mirror copy once the current is above about 90% of its final value.
+* A replica of the K branch with a 20% larger resistor sinks less than the
+* mirror copy once the beta multiplier runs. It decides at 0.43 to 0.81 V on a
+* supply ramp, so the supply trip sets where BIAS_OK rises.
 xcdp nc vbp vdd vdd sg13_lv_pmos w=16u l=4u
 xcda nc vbn rd vss sg13_lv_nmos w=16u l=8u
 xcdb nc vbn rd vss sg13_lv_nmos w=16u l=8u
@@ -128,7 +129,7 @@ xsvt svt sva vss rhigh w=1u l=183u                    ; 260 kOhm
 xsvm sva svb vss rhigh w=1u l=113u                    ; 160 kOhm
 xsvb svb svh vss rhigh w=1u l=127u                    ; 180 kOhm
 xsvh svh vss vss rhigh w=1u l=32.5u                   ; 46 kOhm, the hysteresis
-xhys svh snok vss vss sg13_lv_nmos w=4u l=0.13u       ; under 2 kOhm against 50 kOhm at 0.9 V
+xhys svh snok vss vss sg13_lv_nmos w=4u l=0.13u       ; under 2 kOhm against 46 kOhm at 0.9 V
 xcmpa sva vcm ova vdd vss vbn pdb satdsm_bias_cmp
 xcmpb vcm svb ovb vdd vss vbn pdb satdsm_bias_cmp
 cwsva sva vss 3f
