@@ -91,18 +91,17 @@ References that follow VDDA from zero all the way up pass the trip early.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit 78d18b8 with an empty HOME. Its circuits, benches and
-configuration equal those of this release; the commits after it change
-signoff/pending and the documents, and a resistor that was tried and taken
-back (see the design notes). That run's `signoff run signoff/satdsm.toml`
-met 54 of 58 items and caught 3 of 3 planted faults, and ended SIGNOFF FAIL
-because ota_gain_edge (59.99 dB at ss_hot) was not listed yet. The four
-rows that failed (other_noise, int2_step_620, ota_gain_edge,
-clock_delay_max) are the four specification rows in signoff/pending now.
-The model rows come from the real-number model with the OTA gain, feedback
-factor, settling table, resonator coefficient and Cs1 simulated on the
-schematic at each corner; its noise terms are estimates from .noise, because
-ngspice has no periodic noise analysis. A row shows the worst corner.
+clean clone of commit 4815df2 with an empty HOME. The commits after it change
+documents, signoff/pending's wording and comments only. Its `signoff run
+signoff/satdsm.toml` met 54 of 58 items, caught 3 of 3 planted faults and
+ended SIGNOFF OPEN. The four rows that failed (other_noise, int2_step_620,
+ota_gain_edge, clock_delay_max) are the four specification rows in
+signoff/pending. An earlier run of commit 78d18b8, with the same circuits
+and benches, gave the same figures. The model rows come from the real-number
+model with the OTA gain, feedback factor, settling table, resonator
+coefficient and Cs1 simulated on the schematic at each corner; its noise
+terms are estimates from .noise, because ngspice has no periodic noise
+analysis. A row shows the worst corner.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
@@ -113,7 +112,7 @@ ngspice has no periodic noise analysis. A row shows the worst corner.
 | bias_start | at most 1 us | 0.73 us (ss_cold) | met |
 | wake_valid, VALID after PD release | at most 2 us | 1.55 us (ss_hot), 1.45 us at tt and ff_hot | met |
 | wake_cm, first integrator common mode at VALID | at most 20 mV | 9.0 mV (ff_hot), 0.32 mV at ss_cold | met |
-| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (ss_hot), 0.31% at tt and ff_hot | met |
+| function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (ss_cold and ss_hot), 0.31% at tt and ff_hot | met |
 | transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% (+0.7), 0.31% (-0.7) | met |
 | power at tt | at most 5.2 mW | 4.56 mW | met |
 | pd_current at ff_hot, VDDA | at most 2 uA | 1.76 uA | met |
@@ -170,12 +169,15 @@ the same run:
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
 | tt, 0.3 | 1.45 | 5.33 | 0.31 | 4.56 | 0 | 35.4 min |
-| ss_hot, 0.3 | 1.55 | 3.20 | 0.47 | 3.79 | 0 | 35.6 min |
-| ff_hot, 0.3 | 1.45 | 9.00 | 0.31 | 7.87 | 0 | 36.2 min |
+| tt, -0.7 | 1.45 | 1.49 | 0.31 | 4.53 | not run | 30.3 min |
+| tt, +0.7 | 1.45 | 0.38 | 0.47 | 4.58 | not run | 31.5 min, 1 attempt stopped |
+| ss_cold, 0.3 | 1.50 | 0.32 | 0.47 | 2.48 | 0 | 39.3 min |
+| ss_hot, 0.3 | 1.55 | 3.20 | 0.47 | 3.79 | 0 | 35.5 min |
+| ff_hot, 0.3 | 1.45 | 9.00 | 0.31 | 7.87 | 0 | 35.1 min |
 
-The ss_cold run (VALID at 1.50 us, 0.32 mV) and the two transfer points
-(0.31% at -0.7, 0.47% at +0.7) are in the tables above; their other figures
-were not kept from that run.
+In this run the first attempt at +0.7 stopped at 0.70 us and the second ran
+through. The CPU time of the 0.3 runs includes the model's characterisation
+beside them (about 3 minutes).
 
 ngspice still stops some of these runs with "timestep too small" at a point
 that moves with any change of method, step or shunt (see the design notes).
@@ -184,16 +186,37 @@ integration and a 2 ns and a 1 ns maximum step, and says so.
 
 ## CPU time
 
-That run took 60 minutes of wall time and 373 minutes of CPU on 8 cores (the
-whole of `.ci/run`, measured by /usr/bin/time), of which signoff's spec
-checks took 49.5 minutes of wall time and the planted faults 10.4, while
-other simulations of ours ran beside it for its first half. That is against
-the 150 minutes of CPU that the project aims at; on a machine with 2 cores
-it would need well over CI's 120 minutes. Without a stopped attempt the six
-whole-circuit runs take about 140 minutes of CPU on their own, because each
-PSP device is evaluated at every Newton iteration whether it switches or
-not, so the 150-minute aim cannot be met while the whole circuit runs on
-transistors at every corner (see the design notes).
+The run of 4815df2 spent about 48 minutes of wall time on the spec checks and then ran the planted faults, whose end came after this README was written, so its total wall and CPU time are not recorded here. That is against the 150 minutes of CPU that the project aims
+at, so a machine with 2 cores would miss CI's 120 minutes. The earlier run of
+commit 78d18b8, with the same circuits and benches, took 60 minutes of wall
+time and 373 of CPU while other simulations ran beside it for its first
+half. The long benches, in CPU minutes summed over their corners and points:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| modulator | 6 | 207 |
+| model | 4 | 35.2 |
+| int1_settle | 4 | about 28 |
+| int_reset | 4 | about 16 |
+| cm_swing (with 30 seeds) | 34 | about 11 |
+| bias_ramp | 4 | about 9 |
+| int2_settle | 4 | about 7 |
+| clockgen_timing | 4 | about 7 |
+| ota_psrr (30 seeds) | 30 | about 6 |
+| ota_loop | 12 | about 5 |
+| cm_step | 4 | about 5 |
+| cm_wake | 1 | about 5 |
+
+The modulator and model figures are the benches' own cpu_s in that run. The
+others marked "about" are the spans of their run folders in the same run, one
+thread each, and include any wait for a core. The six whole-circuit runs took
+30 to 39 CPU minutes each, against 21 to 27 in the run of commit 0e90002, and
+the cause (the longer bias devices and the new comparators add devices, and
+the machines vary by about 40%) was not traced. Without a stopped attempt
+they take at least 140 minutes, because each PSP device is evaluated at every
+Newton iteration whether it switches or not, so the 150-minute aim cannot be
+met while the whole circuit runs on transistors at every corner (see the
+design notes).
 
 ## Sign-off
 
