@@ -17,17 +17,23 @@ for file in "$cell_models/sg13g2_udp.v" "$cell_models/sg13g2_stdcell.v"; do
   [[ -f $file ]] || fail "missing $file"
 done
 
-# Runs the testbench on one view of the sequencer and leaves its log in $work/NAME.log.
+# Runs the testbench on one view of the sequencer and leaves its log in $work/NAME.log. A second
+# run of each view powers up in power-down.
 simulate() {
   local name=$1
   shift
-  # The kit models draw "sorry" notes from Icarus about timing paths that zero-delay runs never use.
-  iverilog -g2012 -s tb_satdsm_sequencer -o "$work/$name.vvp" \
-    "$cell_models/sg13g2_udp.v" "$cell_models/sg13g2_stdcell.v" \
-    model/satdsm_model.sv "$@" rtl/tb_satdsm_sequencer.sv \
-    >"$work/$name.compile.log" 2>&1 || fail "iverilog failed on the $name view, see $work/$name.compile.log"
-  vvp -n "$work/$name.vvp" >"$work/$name.log" 2>&1 || fail "vvp failed on the $name view, see $work/$name.log"
-  grep -q '^RESULT checks ' "$work/$name.log" || fail "no results in $work/$name.log"
+  local start
+  for start in 0 1; do
+    local run=$name
+    (( start )) && run=${name}_pd_start
+    # The kit models draw "sorry" notes from Icarus about timing paths that zero-delay runs never use.
+    iverilog -g2012 -s tb_satdsm_sequencer -P tb_satdsm_sequencer.START_IN_PD=$start -o "$work/$run.vvp" \
+      "$cell_models/sg13g2_udp.v" "$cell_models/sg13g2_stdcell.v" \
+      model/satdsm_model.sv "$@" rtl/tb_satdsm_sequencer.sv \
+      >"$work/$run.compile.log" 2>&1 || fail "iverilog failed on run $run, see $work/$run.compile.log"
+    vvp -n "$work/$run.vvp" >"$work/$run.log" 2>&1 || fail "vvp failed on run $run, see $work/$run.log"
+    grep -q '^RESULT checks ' "$work/$run.log" || fail "no results in $work/$run.log"
+  done
 }
 
 # RTL
@@ -40,13 +46,16 @@ bash rtl/synth.sh "$work/synth" >"$work/synth.out" 2>&1 || fail "synthesis faile
 simulate gate "$work/synth/satdsm_sequencer.v"
 
 # SUMMARY
+runs=(rtl rtl_pd_start gate gate_pd_start)
 for figure in failures checks unknown_outputs; do
   total=0
-  for name in rtl gate; do
+  for name in "${runs[@]}"; do
     value=$(awk -v key="$figure" '$1 == "RESULT" && $2 == key { print $3 }' "$work/$name.log")
     [[ $value =~ ^[0-9]+$ ]] || fail "figure $figure unreadable in $work/$name.log"
     total=$((total + value))
   done
   echo "$figure = $total"
 done
-grep -h '^FAIL' "$work/rtl.log" "$work/gate.log" >&2 || true
+for name in "${runs[@]}"; do
+  grep -h '^FAIL' "$work/$name.log" | sed "s/^/$name: /" >&2 || true
+done

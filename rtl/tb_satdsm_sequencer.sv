@@ -1,7 +1,9 @@
 // Self-checking testbench of the wake-up sequencer driving the reset of the modulator model.
 `timescale 1ns/1ps
 
-module tb_satdsm_sequencer;
+module tb_satdsm_sequencer #(
+  parameter bit START_IN_PD = 1'b0   // power up with pd high and bias_ok low from time zero
+);
 
   localparam real PERIOD       = 50.0;    // 20 MHz
   localparam real BIAS_DELAY   = 503.7;   // bias_ok after pd falls, off the clock grid
@@ -11,9 +13,11 @@ module tb_satdsm_sequencer;
   localparam int  WINDOW       = 256;
   localparam real MEAN_LIMIT   = 0.02;
 
-  logic clk = 1'b0;
-  logic pd;
-  logic bias_ok;
+  // A start in power-down gives pd and bias_ok their levels as initialisers, so the design sees
+  // no event on them at time zero, as on a chip that powers up with PD high.
+  logic clk     = 1'b0;
+  logic pd      = START_IN_PD ? 1'b1 : 1'bx;
+  logic bias_ok = START_IN_PD ? 1'b0 : 1'bx;
   real  x       = 0.0;
   wire  rst_int, valid, dout;
 
@@ -35,12 +39,13 @@ module tb_satdsm_sequencer;
   always #(PERIOD / 2) clk = ~clk;
 
   // Supply ramp with pd low. The inputs step from X to 0 after #0, once every process waits on
-  // its event control, so the RTL registers see the step of their asynchronous reset as an edge.
-  initial begin
-    #0;
-    pd      = 1'b0;
-    bias_ok = 1'b0;
-  end
+  // its event control.
+  initial
+    if (!START_IN_PD) begin
+      #0;
+      pd      = 1'b0;
+      bias_ok = 1'b0;
+    end
 
   // The register bank sits behind the kit clock gate, whose input and output are probed by name.
   wire awake_clk = dut.awake_clk;
@@ -61,7 +66,7 @@ module tb_satdsm_sequencer;
   endtask
 
   // UNKNOWN OUTPUTS
-  // Every output is sampled at both clock edges once reset has taken effect at time zero.
+  // Every output is sampled at both clock edges from 1 ns, so reset must take effect at time zero.
   int rst_int_unknown = 0;
   int valid_unknown   = 0;
 
@@ -193,8 +198,29 @@ module tb_satdsm_sequencer;
     check({name, ": gated clock stopped after valid"}, gated_edges == start);
   endtask
 
+  task automatic report_results();
+    $display("RESULT checks %0d", checks);
+    $display("RESULT failures %0d", failures);
+    $display("RESULT unknown_outputs %0d", rst_int_unknown + valid_unknown);
+    $finish;
+  endtask
+
+  // POWER-UP IN POWER-DOWN
+  initial if (START_IN_PD) begin : start_in_power_down
+    bit held;
+
+    hold_reset(20, held);
+    check("start in power-down: reset held from time zero", held);
+    check("start in power-down: clock into the gate and gated clock still",
+          pd_clk_edges >= 39 && pd_gate_edges == 0);
+    power_up();
+    check_wake_up("start in power-down: wake-up");
+    check_mean("start in power-down: wake-up", 0.3);
+    report_results();
+  end
+
   // SEQUENCE
-  initial begin : sequence_run
+  initial if (!START_IN_PD) begin : sequence_run
     bit held;
     int edges;
     int clk_edges;
@@ -276,11 +302,7 @@ module tb_satdsm_sequencer;
     check("every power-down: clock into the gate and gated clock still",
           pd_clk_edges >= 40 && pd_gate_edges == 0);
 
-    // RESULTS
-    $display("RESULT checks %0d", checks);
-    $display("RESULT failures %0d", failures);
-    $display("RESULT unknown_outputs %0d", rst_int_unknown + valid_unknown);
-    $finish;
+    report_results();
   end
 
   // A hung sequence must end the run, not the bench's time limit.
