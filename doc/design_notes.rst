@@ -13,8 +13,18 @@ Sequencer and its testbench
 * **RTL reset missed at time zero.** With PD and BIAS_OK initialised low, the
   RTL registers saw no edge on their asynchronous reset and stayed unknown
   until the first clock edge, while the gate-level netlist was clean. The
-  testbench now drives both inputs from X to 0 once every process waits, so
-  the reset is an edge in both views.
+  testbench was changed to drive both inputs from X to 0 once every process
+  waits, which made the reset an edge but left the RTL fault in place.
+* **RTL unknown through a power-down held from time zero.** With PD high and
+  BIAS_OK low as initialisers, so with no event at time zero, the RTL's
+  rst_int and VALID read X for the whole power-down, since no edge of reset_n
+  reached the register processes and PD stops the clock ahead of the gate.
+  The gate-level netlist reset on the level. A second run of each view now
+  powers up that way, and at commit 5470cd7 it gave 1 failure and 2 unknown
+  outputs on the RTL view (sequencer bench). reset_n is now set in an
+  always_comb block, which runs once at time zero after the register
+  processes wait, so they see reset_n fall from X. The synthesised netlist is
+  the same text as before.
 * **A hold check overwritten.** The check that PD alone holds reset while
   BIAS_OK stays high was overwritten by the next check. It is now a check of
   its own.

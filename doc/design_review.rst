@@ -361,3 +361,9 @@ measured on the first cut.
      - low
      - The README and the plan call it a fast trim that follows cmfb.
      - ``cm_step_settle``, ``cm_step_overshoot`` and ``cm_opposite_rail``.
+   * - R37
+     - With PD high and BIAS_OK low from time zero, no event reached the RTL
+       registers, so rst_int and VALID read X through power-down.
+     - low
+     - reset_n is set in always_comb, which runs at time zero.
+     - The sequencer testbench's power-down start, both views.

@@ -25,7 +25,9 @@ module satdsm_sequencer (
   logic [COUNT_BITS-1:0] count;
   logic                  released;
 
-  assign reset_n = bias_ok & ~pd;
+  // always_comb, not assign: it runs once at time zero after the register processes wait, so
+  // they see reset_n fall even when pd and bias_ok hold their levels from time zero.
+  always_comb reset_n = bias_ok & ~pd;
 
   // CLOCK STOP
   // valid is low in power-down and would leave the gate open, so pd stops clk ahead of the gate.
