@@ -76,7 +76,17 @@ BIAS_OK rises once the bias current has settled and VDDA is above the supply
 trip, and the sequencer releases the integrators 20 cycles later and raises
 VALID 4 cycles after that. While BIAS_OK is low the replica sets vbcm, after
 it the servo holds it. PD stops the sequencer's clock, so nothing toggles on
-VDDD in power-down.
+VDDD in power-down. The 1.76 uA that VDDA draws in power-down at ff_hot
+(pd_current bench, schematic, in the run that the Results name) is the
+settled current of a power-down entered at power-up, measured with the
+clock running 100 us into it. Power-down leaves the integrators' cmfb nodes
+and outputs floating, so that wake-up starts near the final common mode.
+Entered from operation, those nodes keep the charge of operation and hold
+the common-mode control devices on, so the current at ff_hot is above 2 uA
+at first and falls as they leak to their power-down levels. This was seen
+in a whole-circuit transient that asserted PD while converting, which is not
+one of the project's benches. A power-down current measured or budgeted
+right after operation must allow for it.
 
 The supply trip compares a resistor divider of VDDA with VCM. It rises at
 0.97 V and falls at 0.91 to 0.92 V at every corner and crossing (bias_ramp,
@@ -115,10 +125,10 @@ analysis. A row shows the worst corner.
 | function, bitstream mean error at 0.3 FS | at most 2% FS | 0.47% (ss_cold and ss_hot), 0.31% at tt and ff_hot | met |
 | transfer, at -0.7 and +0.7 FS (tt) | at most 2% FS | 0.47% (+0.7), 0.31% (-0.7) | met |
 | power at tt | at most 5.2 mW | 4.56 mW | met |
-| pd_current at ff_hot, VDDA | at most 2 uA | 1.76 uA | met |
+| pd_current at ff_hot, VDDA, settled in a power-down entered at power-up (entered from operation it is above 2 uA at first) | at most 2 uA | 1.76 uA | met |
 | agreement, transistors against model | at most 2% FS | 0 at every corner | met |
-| sndr, model, lowest bin's mean of 16 seeds | at least 72 dB | 72.04 dB (ff_hot), 72.40 dB at tt | met |
-| sndr_stretch, model | at least 75 dB | 72.04 dB | stretch, printed |
+| sndr, model, -6 dBFS tones at bins 61, 103 and 151 of 2^16 (18.6, 31.4 and 46.1 kHz), lowest bin's mean of 16 seeds | at least 72 dB | 72.04 dB (ff_hot), 72.40 dB at tt | met |
+| sndr_stretch, model, the same three tones | at least 75 dB | 72.04 dB | stretch, printed |
 | logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 70, 0 | met |
 | flow_setup, flow_hold, flow_route | slack at least 0, no violation | 9.04 ns, 0.127 ns, 0 | met |
 
