@@ -101,13 +101,14 @@ References that follow VDDA from zero all the way up pass the trip early.
 Every figure below is from the schematic (no layout is drawn yet), at the
 four locked corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot
 (1.08 V, 85 C) and ff_hot (1.32 V, 85 C), taken from a run of `.ci/run` in a
-clean clone of commit 4815df2 with an empty HOME. The commits after it change
-documents, signoff/pending's wording and comments only. Its `signoff run
+clean clone of commit 3360999 with an empty HOME. The commits after it change
+documents and signoff/pending's wording only. Its `signoff run
 signoff/satdsm.toml` met 54 of 58 items, caught 3 of 3 planted faults and
 ended SIGNOFF OPEN. The four rows that failed (other_noise, int2_step_620,
 ota_gain_edge, clock_delay_max) are the four specification rows in
-signoff/pending. An earlier run of commit 78d18b8, with the same circuits
-and benches, gave the same figures. The model rows come from the real-number
+signoff/pending. The earlier runs of commits 78d18b8 and 4815df2, with the
+same circuits and a sequencer netlist of the same text, gave the same
+analog figures. The model rows come from the real-number
 model with the OTA gain, feedback factor, settling table, resonator
 coefficient and Cs1 simulated on the schematic at each corner; its noise
 terms are estimates from .noise, because ngspice has no periodic noise
@@ -127,9 +128,9 @@ analysis. A row shows the worst corner.
 | power at tt | at most 5.2 mW | 4.56 mW | met |
 | pd_current at ff_hot, VDDA, settled in a power-down entered at power-up (entered from operation it is above 2 uA at first) | at most 2 uA | 1.76 uA | met |
 | agreement, transistors against model | at most 2% FS | 0 at every corner | met |
-| sndr, model, -6 dBFS tones at bins 61, 103 and 151 of 2^16 (18.6, 31.4 and 46.1 kHz), lowest bin's mean of 16 seeds | at least 72 dB | 72.04 dB (ff_hot), 72.40 dB at tt | met |
+| sndr, model, -6 dBFS tones at bins 61, 103 and 151 of 2^16 (18.6, 31.4 and 46.1 kHz), lowest bin's mean of 16 seeds | at least 72 dB | 72.04 dB (ff_hot, bin 151), 72.40 dB at tt (bin 151) | met |
 | sndr_stretch, model, the same three tones | at least 75 dB | 72.04 dB | stretch, printed |
-| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 70, 0 | met |
+| logic_bench, logic_checks, logic_reset | 0 failures, at least 10 checks, 0 unknown | 0, 88, 0 | met |
 | flow_setup, flow_hold, flow_route | slack at least 0, no violation | 9.04 ns, 0.127 ns, 0 | met |
 
 Project rows beside the specification's:
@@ -178,12 +179,12 @@ the same run:
 
 | Corner, input | valid_us | cm_error_mv | mean_error_pct | power_mw | delta_pct | CPU |
 |---|---|---|---|---|---|---|
-| tt, 0.3 | 1.45 | 5.33 | 0.31 | 4.56 | 0 | 35.4 min |
-| tt, -0.7 | 1.45 | 1.49 | 0.31 | 4.53 | not run | 30.3 min |
-| tt, +0.7 | 1.45 | 0.38 | 0.47 | 4.58 | not run | 31.5 min, 1 attempt stopped |
-| ss_cold, 0.3 | 1.50 | 0.32 | 0.47 | 2.48 | 0 | 39.3 min |
-| ss_hot, 0.3 | 1.55 | 3.20 | 0.47 | 3.79 | 0 | 35.5 min |
-| ff_hot, 0.3 | 1.45 | 9.00 | 0.31 | 7.87 | 0 | 35.1 min |
+| tt, 0.3 | 1.45 | 5.33 | 0.31 | 4.56 | 0 | 33.9 min |
+| tt, -0.7 | 1.45 | 1.49 | 0.31 | 4.53 | not run | 29.2 min |
+| tt, +0.7 | 1.45 | 0.38 | 0.47 | 4.58 | not run | 30.1 min, 1 attempt stopped |
+| ss_cold, 0.3 | 1.50 | 0.32 | 0.47 | 2.48 | 0 | 36.5 min |
+| ss_hot, 0.3 | 1.55 | 3.20 | 0.47 | 3.79 | 0 | 32.9 min |
+| ff_hot, 0.3 | 1.45 | 9.00 | 0.31 | 7.87 | 0 | 33.8 min |
 
 In this run the first attempt at +0.7 stopped at 0.70 us and the second ran
 through. The CPU time of the 0.3 runs includes the model's characterisation
@@ -196,34 +197,35 @@ integration and a 2 ns and a 1 ns maximum step, and says so.
 
 ## CPU time
 
-The run of 4815df2 took 58 minutes of wall time and 373 minutes of CPU on 8
+The run of 3360999 took 48 minutes of wall time and 325 minutes of CPU on 8
 cores (the whole of `.ci/run`, measured by /usr/bin/time), with nothing else
-running beside it. signoff's spec checks took 46.6 minutes of wall time and
-the planted faults 11.4. That is against the 150 minutes of CPU that the project aims
+running beside it. signoff's spec checks took 41.0 minutes of wall time and
+the planted faults 7.2. That is against the 150 minutes of CPU that the project aims
 at, so a machine with 2 cores would miss CI's 120 minutes. The earlier run of
-commit 78d18b8, with the same circuits and benches, took 60 minutes of wall
-time and 373 of CPU while other simulations ran beside it for its first
-half. The long benches, in CPU minutes summed over their corners and points:
+commit 4815df2, whose circuits and analog benches are the same, took 58
+minutes of wall time and 373 of CPU, also with nothing beside it, so these
+times vary by up to a sixth between runs on these machines. The long benches, in CPU minutes summed over their corners and points:
 
 | Bench | Runs | CPU |
 |---|---|---|
-| modulator | 6 | 207 |
-| model | 4 | 35.2 |
-| int1_settle | 4 | about 28 |
-| int_reset | 4 | about 16 |
-| cm_swing (with 30 seeds) | 34 | about 11 |
-| bias_ramp | 4 | about 9 |
-| int2_settle | 4 | about 7 |
-| clockgen_timing | 4 | about 7 |
-| ota_psrr (30 seeds) | 30 | about 6 |
+| modulator | 6 | 196 |
+| model | 4 | 28.7 |
+| int1_settle | 4 | about 25 |
+| int_reset | 4 | about 13 |
+| cm_swing (with 30 seeds) | 34 | about 7 |
+| bias_ramp | 4 | about 7 |
+| int2_settle | 4 | about 6 |
+| ota_psrr (30 seeds) | 30 | about 5 |
+| clockgen_timing | 4 | about 5 |
 | ota_loop | 12 | about 5 |
-| cm_step | 4 | about 5 |
-| cm_wake | 1 | about 5 |
+| cm_step | 4 | about 3 |
+| cm_wake | 1 | about 3 |
 
 The modulator and model figures are the benches' own cpu_s in that run. The
 others marked "about" are the spans of their run folders in the same run, one
-thread each, and include any wait for a core. The six whole-circuit runs took
-30 to 39 CPU minutes each, against 21 to 27 in the run of commit 0e90002, and
+thread each, from the first to the last file that each run wrote, and include
+any wait for a core. The six whole-circuit runs took
+29 to 37 CPU minutes each, against 21 to 27 in the run of commit 0e90002, and
 the cause (the longer bias devices and the new comparators add devices, and
 the machines vary by about 40%) was not traced. Without a stopped attempt
 they take at least 140 minutes, because each PSP device is evaluated at every
